@@ -95,20 +95,11 @@ proc eye::readRecord {path} {
             fail "$file has no column $name (columns: $header)"
         }
     }
-    set vceColumns [lsearch -all -glob $header vce_*]
-    if {[llength $vceColumns] == 0} {
-        close $channel
-        fail "$file has no vce_ column"
-    }
 
     # parse the rows
     set time {}
     set current {}
     set power {}
-    set vceRowMax {}
-    set contiguous [expr {[lindex $vceColumns end] - [lindex $vceColumns 0] + 1 == [llength $vceColumns]}]
-    set vceFirst [lindex $vceColumns 0]
-    set vceLast [lindex $vceColumns end]
     set lineNumber 1
     set previous -Inf
     set problem ""
@@ -134,11 +125,6 @@ proc eye::readRecord {path} {
         lappend time $now
         lappend current [lindex $line $column(i_vcsel)]
         lappend power [expr {[lindex $line $column(v_supply)] * [lindex $line $column(i_supply)]}]
-        if {$contiguous} {
-            lappend vceRowMax [::tcl::mathfunc::max {*}[lrange $line $vceFirst $vceLast]]
-        } else {
-            lappend vceRowMax [::tcl::mathfunc::max {*}[lmap index $vceColumns {lindex $line $index}]]
-        }
     }
     close $channel
     if {$problem ne ""} {
@@ -148,9 +134,54 @@ proc eye::readRecord {path} {
         fail "$file holds [llength $time] rows of data"
     }
 
-    return [dict create time $time current $current power $power \
-        vceMax [::tcl::mathfunc::max {*}$vceRowMax] \
-        vceNames [lmap index $vceColumns {lindex $header $index}]]
+    return [dict create time $time current $current power $power]
+}
+
+# Read the largest V_CE of each npn13G2 and pick the worst device
+proc eye::readVce {path} {
+    if {![file isfile $path]} {
+        fail "missing file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set file [file tail $path]
+
+    set worst -Inf
+    set worstDevice ""
+    set devices {}
+    set headerSeen 0
+    set lineNumber 0
+    foreach line $lines {
+        incr lineNumber
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {!$headerSeen} {
+            set headerSeen 1
+            if {[catch {llength $line} count] || $count != 2 || [lindex $line 0] ne "device" || [lindex $line 1] ne "vce_max_v"} {
+                fail "$file line $lineNumber is not the header 'device vce_max_v'"
+            }
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2 || ![string is double -strict [lindex $line 1]]
+                || [catch {expr {abs([lindex $line 1]) < 1e300}} finite] || !$finite} {
+            fail "$file line $lineNumber is not 'device value': $line"
+        }
+        lassign $line device value
+        if {[dict exists $devices $device]} {
+            fail "$file line $lineNumber repeats device $device"
+        }
+        dict set devices $device $value
+        if {$value > $worst} {
+            set worst $value
+            set worstDevice $device
+        }
+    }
+    if {[dict size $devices] == 0} {
+        fail "$file holds no device"
+    }
+    return [list $worst $worstDevice [dict size $devices]]
 }
 
 # Sample a waveform on a uniform grid
@@ -445,8 +476,10 @@ proc eye::measure {directory} {
     set times [dict get $record time]
     set ui [dict get $parameters ui]
     set bits [prbs::sequence]
-    progress [format "%d rows from %.4g s to %.4g s, %s Gb/s, vce columns: %s" [llength $times] \
-        [lindex $times 0] [lindex $times end] [dict get $parameters gbps] [dict get $record vceNames]]
+    progress [format "%d rows from %.4g s to %.4g s, %s Gb/s" [llength $times] \
+        [lindex $times 0] [lindex $times end] [dict get $parameters gbps]]
+    lassign [readVce [file join $directory vce.dat]] vceMax vceDevice deviceCount
+    progress [format "largest V_CE %.4f V at %s, of %d npn13G2" $vceMax $vceDevice $deviceCount]
 
     # check the nominal window against the record
     set nominalStart [expr {[dict get $parameters tlead] + [dict get $parameters preamble] * $ui}]
@@ -531,7 +564,7 @@ proc eye::measure {directory} {
         horizontal_ui $horizontal \
         crossing_pct [expr {100.0 * ($level - $zero) / $amplitude}] \
         amplitude_ma [expr {1e3 * $amplitude}] \
-        vce_max_v [dict get $record vceMax] \
+        vce_max_v $vceMax \
         power_mw [expr {1e3 * $power}]]
 }
 

@@ -53,6 +53,13 @@ proc synthetic::write {directory args} {
     puts $channel "gbps $gbps\ntlead $tlead\nbits $bits\npreamble $preamble"
     close $channel
 
+    set channel [open [file join $directory vce.dat] w]
+    puts $channel "device vce_max_v"
+    foreach entry $vce {
+        puts $channel "xdut.[lindex $entry 0] [lindex $entry 1]"
+    }
+    close $channel
+
     set channel [open [file join $directory eye.dat] w]
     puts $channel " [join [lmap name $columns {format %-15s $name}] { }]"
     set t 0.0
@@ -315,21 +322,27 @@ test eye-slow-rise-2 {slow rise found with no whole-bit shift} -body {
     list [regexp {shift 0 UI plus} [dict get $figures output]] [near $figures amplitude_ma 6.0 0.03]
 } -result {1 ok}
 
-# vce columns
+# largest V_CE per device
 
-test eye-vce-1 {largest vce found in the second column, peak inside the window} -body {
-    near [measureCase vceSecond vce {{vce_q1 1.30 50e-12} {vce_q2 1.45 3e-9}}] vce_max_v 1.45 1e-6
-} -result ok
+test eye-vce-1 {largest V_CE found on the second device} -body {
+    set figures [measureCase vceSecond vce {{vce_q1 1.30 50e-12} {vce_q2 1.45 3e-9}}]
+    list [near $figures vce_max_v 1.45 1e-6] [regexp {largest V_CE 1.4500 V at xdut.vce_q2,} [dict get $figures output]]
+} -result {ok 1}
 
-test eye-vce-2 {largest vce found in the first column, peak before the window} -body {
-    near [measureCase vceFirst vce {{vce_q1 1.45 50e-12} {vce_q2 1.30 3e-9}}] vce_max_v 1.45 1e-6
-} -result ok
+test eye-vce-2 {largest V_CE found on the first device} -body {
+    set figures [measureCase vceFirst vce {{vce_q1 1.45 50e-12} {vce_q2 1.30 3e-9}}]
+    list [near $figures vce_max_v 1.45 1e-6] [regexp {largest V_CE 1.4500 V at xdut.vce_q1,} [dict get $figures output]]
+} -result {ok 1}
 
-test eye-vce-3 {columns found by name in any order} -body {
+test eye-vce-3 {record columns found by name in any order} -body {
     set figures [measureCase shuffled vce {{vce_q1 1.20 3e-9} {vce_q2 1.40 50e-12}} \
         columns {time vce_q1 i_supply vce_q2 v_supply i_vcsel}]
     list [near $figures vce_max_v 1.40 1e-6] [near $figures amplitude_ma 6.0 0.03]
 } -result {ok ok}
+
+test eye-vce-4 {a device over the limit is not hidden by a negative one} -body {
+    near [measureCase vceNegative vce {{vce_q1 -0.20 0} {vce_q2 1.62 0} {vce_q3 0.40 0}}] vce_max_v 1.62 1e-6
+} -result ok
 
 # inputs that must fail
 
@@ -352,11 +365,39 @@ test eye-fail-3 {missing i_supply column fails} -body {
     failsWith [runEye $directory] {no column i_supply}
 } -result ok
 
-test eye-fail-4 {record without vce columns fails} -body {
-    set directory [mutateCase noVce nominal {
-        mapRows [file join $directory eye.dat] {apply {{line} {lrange $line 0 3}}}
+test eye-fail-4 {missing vce.dat fails} -body {
+    set directory [mutateCase noVce nominal {file delete [file join $directory vce.dat]}]
+    failsWith [runEye $directory] {missing file .*vce\.dat}
+} -result ok
+
+test eye-fail-4b {vce.dat with a garbled value fails} -body {
+    set directory [mutateCase garbledVce nominal {
+        editLine [file join $directory vce.dat] 3 "xdut.vce_q2 1.4.5"
     }]
-    failsWith [runEye $directory] {no vce_ column}
+    failsWith [runEye $directory] {vce.dat line 3 is not 'device value'}
+} -result ok
+
+test eye-fail-4c {vce.dat without its header fails} -body {
+    set directory [mutateCase headerlessVce nominal {
+        editLine [file join $directory vce.dat] 1 "xdut.vce_q0 0.5"
+    }]
+    failsWith [runEye $directory] {vce.dat line 1 is not the header}
+} -result ok
+
+test eye-fail-4d {vce.dat with a repeated device fails} -body {
+    set directory [mutateCase repeatedVce nominal {
+        editLine [file join $directory vce.dat] 3 "xdut.vce_q1 1.2"
+    }]
+    failsWith [runEye $directory] {repeats device xdut.vce_q1}
+} -result ok
+
+test eye-fail-4e {vce.dat with no device fails} -body {
+    set directory [mutateCase emptyVce nominal {
+        set channel [open [file join $directory vce.dat] w]
+        puts $channel "device vce_max_v"
+        close $channel
+    }]
+    failsWith [runEye $directory] {holds no device}
 } -result ok
 
 test eye-fail-5 {garbled number fails with its line} -body {

@@ -1,0 +1,2 @@
+* probe generator case: fixture
+xdut vdd 0 in out top
