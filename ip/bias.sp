@@ -13,7 +13,7 @@ xlevel IREF IREF refcollector VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.3
 
 * drive VB from the reference collector
 xfollower followercollector IREF VB VSS npn13G2 Nx=2   ; 20 mS at 0.5 mA, so VB recovers from a tail step within 0.5 ns
-xfollowerdrop VDD followercollector VSS rppd w=2u l=18.2u   ; 2.4 kohm, follower V_CE under 1.5 V at 3.465 V
+xfollowerdrop VDD followercollector VSS rppd w=2u l=22u   ; 2.9 kohm, follower V_CE 0.55 to 1.3 V over the corners
 xfollowerbypass followercollector VSS cap_cmim w=26u l=26u
 
 * bias the follower with five diode-connected units, 500 uA whatever the load on VB
@@ -67,13 +67,13 @@ vprobegate PG refgate 0
 
 * close the reference on PG through the cascode, and drop the sinks' collectors under it
 * PG sits one unit V_SG under VDD, 1.4 to 2.0 V, so the drop keeps the sinks' V_CE between 0.7 and 1.3 V.
-xgatedrop PG gatesink VSS rppd w=2u l=6u   ; 815 ohm, 0.57 V at 700 uA
+xgatedrop PG gatesink VSS rppd w=2u l=8.2u   ; 1.1 kohm, 0.77 V at 700 uA, sink V_CE under 1.3 V at 3.465 V
 xgatedecouple PG VDD cap_cmim w=52u l=52u   ; 4 pF to VDD, holds V_SG of both DACs against their drains
 
 * rail column current, ten tail units turned around by a low-Vov PMOS mirror, saturated at 0.55 V of V_SD
 xcolumnsink columnsinkcollector VB columnsinkemitter VSS npn13G2 Nx=10  ; 1 mA, so the rail follower's base current is a small share
 xcolumnsinkr columnsinkemitter VSS VSS rppd w=4u l=0.96u            ; 80 ohm, 0.08 V like the tail unit
-xcolumnsinkdrop columnmirror columnsinkcollector VSS rppd w=4u l=15.1u   ; 1 kohm, sink V_CE under 1.5 V at 3.465 V
+xcolumnsinkdrop columnmirror columnsinkcollector VSS rppd w=4u l=19.7u   ; 1.3 kohm, sink V_CE 0.6 to 1.35 V over the corners
 xcolumnmirror columnmirror columnmirror VDD VDD sg13_hv_pmos w=200u l=0.4u ng=20 ad=19.5p as=23p pd=215u ps=235u   ; Vov near 0.25 V
 xcolumnsource railref columnmirror VDD VDD sg13_hv_pmos w=200u l=0.4u ng=20 ad=19.5p as=23p pd=215u ps=235u
 
@@ -90,7 +90,7 @@ xtermsink termsink VB termsinkemitter VSS npn13G2 Nx=1            ; tail unit, 1
 xtermsinkr termsinkemitter VSS VSS rppd w=2u l=5.9u
 
 * VRAIL follower, carries the preamp's 10 mA
-xraildrop VDD railcollector VSS rppd w=20u l=4.65u                ; 64 ohm, V_CE 0.9 to 1.45 V over the corners
+xraildrop VDD railcollector VSS rppd w=20u l=5.4u                 ; 74 ohm, V_CE 0.8 to 1.35 V over the corners
 xrailbypass railcollector VSS cap_cmim w=30u l=30u
 xrailfollower railcollector railref VRAIL VSS npn13G2 Nx=8
 xraildecouple VRAIL VSS cap_cmim w=30u l=30u

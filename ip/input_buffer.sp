@@ -8,7 +8,7 @@ xtermn INN VTERM VSS rsil w=2u l=13.1u
 xdecouple VTERM VSS cap_cmim w=30u l=30u     ; 1.35 pF, common-mode ground of the terminations
 
 * collector drop, keeps follower V_CE under 1.5 V at 3.465 V
-xdrop VDD collector VSS rppd w=8u l=4.35u     ; 150 ohm at 6.4 mA, 0.96 V
+xdrop VDD collector VSS rppd w=8u l=4.8u      ; 165 ohm at 6.4 mA, 1.06 V
 xbypass collector VSS cap_cmim w=30u l=30u
 
 * emitter followers, one V_BE of level shift

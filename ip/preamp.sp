@@ -12,8 +12,8 @@ xloadn VRAIL OUTN VSS rppd w=10u l=2.1u       ; 62 ohm on the shunt side's base
 * degenerated pair, OUTP follows INP
 xpairp OUTN INP emitp VSS npn13G2 Nx=10       ; low r_e and r_b, so 150 mV steers 95% of the tail
 xpairn OUTP INN emitn VSS npn13G2 Nx=10
-xdegp emitp common VSS rppd w=20u l=0.1u      ; 5 ohm, more would cost steering
-xdegn emitn common VSS rppd w=20u l=0.1u
+xdegp emitp common VSS rsil w=4u l=1.6u       ; 5 ohm, more would cost steering; rsil, since rppd can't be drawn this short
+xdegn emitn common VSS rsil w=4u l=1.6u
 
 * tail, ten Nx=10 devices at the tail unit's density
 xtail1 common VB tail1 VSS npn13G2 Nx=10
