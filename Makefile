@@ -1,12 +1,13 @@
 # roamod build, tests and sign-off
 
 SIGNOFF ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/roamod.toml
 EYE_RUN := build/signoff/roamod.sim.eye/spec/eye/typ
 
-.PHONY: all netlist test eye signoff prbs clean
+.PHONY: all netlist layout probes test eye signoff prbs clean
 
-all: netlist
+all: netlist layout
 
 # flat netlist of the driver, for runs by hand
 netlist: build/roamod.spice
@@ -15,6 +16,23 @@ build/roamod.spice: ip/*.sp
 	mkdir -p build
 	cat ip/input_buffer.sp ip/preamp.sp ip/output_stage.sp ip/tail_dac.sp ip/anode_dac.sp \
 	    ip/dummy_load.sp ip/bias.sp ip/vcsel_driver.sp > $@
+
+# drawn blocks, from the kit's PCells
+LAYOUTS := output_stage tail_dac
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/$*.py $@
+
+# layout snapshots for the documents
+doc/output_stage_layout.png: build/gds/output_stage.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@
+
+# regenerate the committed V_CE probes of every npn13G2
+probes:
+	tclsh scripts/npn_probes.tcl benches/npn_save.inc benches/npn_vce.inc
 
 # regenerate the committed PRBS7 source file
 prbs:
@@ -34,3 +52,7 @@ signoff:
 
 clean:
 	rm -rf build
+
+# layout snapshot of the tail DAC
+doc/tail_dac_layout.png: build/gds/tail_dac.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@

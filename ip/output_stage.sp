@@ -16,12 +16,4 @@ xdegcdb emitd TAIL cap_cmim w=20.8u l=20.8u
 xcascodea ANODE VCAS mida VSS npn13G2 Nx=8
 xcascoded DUMMY VCAS midd VSS npn13G2 Nx=8
 
-* estimated wire load
-cwiremida mida VSS 5f
-cwiremidd midd VSS 5f
-cwireemita emita VSS 5f
-cwireemitd emitd VSS 5f
-cwireanode ANODE VSS 10f
-cwiredummy DUMMY VSS 10f
-
 .ends output_stage
