@@ -190,13 +190,4 @@ xbit1unit2r bit1emitter2 VSS VSS rppd w=2u l=5.9u
 xbit0unit1 TAIL base0 bit0emitter1 VSS npn13G2 Nx=1
 xbit0unit1r bit0emitter1 VSS VSS rppd w=2u l=5.9u
 
-* estimated wire load
-cwiretail TAIL VSS 30f
-cwirevb VB VSS 20f
-cwirebase4 base4 VSS 8f
-cwirebase3 base3 VSS 8f
-cwirebase2 base2 VSS 4f
-cwirebase1 base1 VSS 4f
-cwirebase0 base0 VSS 4f
-
 .ends tail_dac
