@@ -15,7 +15,7 @@ netlist: build/roamod.spice
 build/roamod.spice: ip/*.sp
 	mkdir -p build
 	cat ip/input_buffer.sp ip/preamp.sp ip/output_stage.sp ip/tail_dac.sp ip/anode_dac.sp \
-	    ip/dummy_load.sp ip/bias.sp ip/vcsel_driver.sp > $@
+	    ip/dummy_load.sp ip/bias.sp ip/anode_replica.sp ip/vcsel_driver.sp > $@
 
 # drawn blocks, from the kit's PCells
 LAYOUTS := output_stage tail_dac

@@ -13,6 +13,9 @@ xoutput VSS preampn preampp TAIL VCAS ANODE DUMMY output_stage
 * modulation current
 xtail VDD VSS TAIL VB MOD4 MOD3 MOD2 MOD1 MOD0 tail_dac
 
+* the anode array's loss between its two levels, added to the tail
+xanodereplica VDD VSS PG VB TAIL anode_replica
+
 * high-state current, and its copy into the dummy load
 xanode VDD VSS ANODE PG BIAS3 BIAS2 BIAS1 BIAS0 anode_dac
 xdummysource VDD VSS DUMMY PG BIAS3 BIAS2 BIAS1 BIAS0 anode_dac

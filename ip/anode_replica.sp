@@ -1,0 +1,59 @@
+* roamod anode replica
+
+.subckt anode_replica VDD VSS PG VB TAIL
+
+* six anode units held at the high-state anode level
+xhigh1 high PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; anode unit, so its output conductance is the array's
+xhigh2 high PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xhigh3 high PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xhigh4 high PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xhigh5 high PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xhigh6 high PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xhighcascode mirror VB high high sg13_hv_pmos w=48u l=0.4u ng=4 ad=9.12p as=12.72p pd=49.82u ps=74.54u   ; the bias replica's density, so high sits one V_SG over VB like the reference
+
+* six anode units held at the low-state anode level
+xlow1 low PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xlow2 low PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xlow3 low PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xlow4 low PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xlow5 low PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xlow6 low PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xlowcascode difference lowgate low low sg13_hv_pmos w=48u l=0.4u ng=4 ad=9.12p as=12.72p pd=49.82u ps=74.54u
+
+* half of VB for the low cascode, 0.43 V under the high one like the VCSEL's two levels
+xlowgatetop VB lowgate VSS rppd w=1u l=38u      ; 10 kohm, 44 uA from the VB follower
+xlowgatebottom lowgate VSS VSS rppd w=1u l=38u
+xlowgatedecouple lowgate VSS cap_cmim w=10u l=10u
+
+* subtract the high group's current from the low group's
+xmirrorin mirror mirror VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u   ; long channel for matching, saturated at 0.75 V of drain
+xmirrorout difference mirror VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+
+* add nine times the difference to the tail, 54 units over 6
+xsense difference difference senseemitter VSS npn13G2 Nx=1   ; about 20 uA, the 3 uA per unit that the anode array loses between its two levels
+xsenser senseemitter VSS VSS rppd w=1u l=15.3u                ; 4 kohm, 0.08 V at 20 uA like the tail units
+xadd1 TAIL difference addemitter1 VSS npn13G2 Nx=1
+xadd1r addemitter1 VSS VSS rppd w=1u l=15.3u
+xadd2 TAIL difference addemitter2 VSS npn13G2 Nx=1
+xadd2r addemitter2 VSS VSS rppd w=1u l=15.3u
+xadd3 TAIL difference addemitter3 VSS npn13G2 Nx=1
+xadd3r addemitter3 VSS VSS rppd w=1u l=15.3u
+xadd4 TAIL difference addemitter4 VSS npn13G2 Nx=1
+xadd4r addemitter4 VSS VSS rppd w=1u l=15.3u
+xadd5 TAIL difference addemitter5 VSS npn13G2 Nx=1
+xadd5r addemitter5 VSS VSS rppd w=1u l=15.3u
+xadd6 TAIL difference addemitter6 VSS npn13G2 Nx=1
+xadd6r addemitter6 VSS VSS rppd w=1u l=15.3u
+xadd7 TAIL difference addemitter7 VSS npn13G2 Nx=1
+xadd7r addemitter7 VSS VSS rppd w=1u l=15.3u
+xadd8 TAIL difference addemitter8 VSS npn13G2 Nx=1
+xadd8r addemitter8 VSS VSS rppd w=1u l=15.3u
+xadd9 TAIL difference addemitter9 VSS npn13G2 Nx=1
+xadd9r addemitter9 VSS VSS rppd w=1u l=15.3u
+
+* estimated wire load
+cwirehigh high VSS 10f
+cwirelow low VSS 10f
+cwiredifference difference VSS 15f
+
+.ends anode_replica
