@@ -6,11 +6,11 @@
 xswitcha mida BA emita VSS npn13G2 Nx=8       ; 0.95 mA per Nx at MOD 31, small r_cx and r_ci against the 0.4 V V_CE floor
 xswitchd midd BD emitd VSS npn13G2 Nx=8
 
-* R_e/2 parallel 2C_e per emitter, zero set 15% above the anode pole
+* R_e/2 parallel 2C_e per emitter, zero set for the eye
 xdegrab emita TAIL VSS rppd w=20u l=2.6u      ; 37 ohm, 0.28 V at 7.6 mA; rppd for a flat zero over temperature
-xdegcab emita TAIL cap_cmim w=20.8u l=20.8u   ; 0.65 pF, R_e C_e 24.2 ps, 15% over the 20.9 ps anode R_L C_L, so the zero stays at or below the pole at bcs
+xdegcab emita TAIL cap_cmim w=24.5u l=24.5u   ; 0.9 pF, R_e C_e 33 ps, 1.6 times the anode's R_L C_L: 2 points more eye at every corner for 2.2 dB of peaking
 xdegrdb emitd TAIL VSS rppd w=20u l=2.6u
-xdegcdb emitd TAIL cap_cmim w=20.8u l=20.8u
+xdegcdb emitd TAIL cap_cmim w=24.5u l=24.5u
 
 * common-base cascodes
 xcascodea ANODE VCAS mida VSS npn13G2 Nx=8

@@ -15,7 +15,7 @@ SWITCH_NX = 8
 CASCODE_NX = 8
 DEGENERATION_WIDTH = 20.0
 DEGENERATION_LENGTH = 2.6
-CAPACITOR_SIDE = 20.8
+CAPACITOR_SIDE = 24.5
 
 # Room is kept for R_e/2 up to 45 ohm and 2C_e up to 30 um square, so a resize
 # changes only the sizes above and leaves every other shape where it is.
