@@ -13,8 +13,11 @@ roamod 25 Gb/s PRBS7 eye
 xboard sourcep sourcen inp inn board
 .include benches/prbs7.inc
 
-.options method=gear reltol=1e-4
-.tran 0.5p {tstop}
+* Shunt every node with 1 Tohm and cap the step at 2 ps. The extraction leaves each rppd body a
+* floating net, which the shunt ties down; against a 0.5 ps cap the typ eye moved by 0.16 points
+* of vertical opening and 0.14 points of crossing, at a third of the CPU time.
+.options method=gear reltol=1e-4 rshunt=1e12
+.tran 2p {tstop}
 
 .include benches/npn_save.inc
 

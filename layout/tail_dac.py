@@ -57,6 +57,7 @@ LAYERS = {
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 PIN_LAYERS = {"Metal1": (8, 2), "Metal3": (30, 2), "Metal5": (67, 2)}
+EMITTER_TEXT = (10, 0)
 
 
 def check_placement():
@@ -171,8 +172,14 @@ def draw_array(drawing, cells):
     # draw every unit, bit by bit, then the dummy ring
     for kind in "A43210":
         places = sorted(place for place, k in grid.items() if k == kind)
-        for column, row in places:
+        for index, (column, row) in enumerate(places, 1):
             draw_unit(drawing, kind, column * PITCH_X, row * PITCH_Y)
+
+            # Name each emitter as the schematic does. The units are interchangeable, so the
+            # extraction can't tell their emitters apart, and the eye bench probes them by name.
+            name = f"emitter{index}" if kind == "A" else f"bit{kind}emitter{index}"
+            drawing.top.shapes(drawing.layout.layer(*EMITTER_TEXT)).insert(
+                db.DText(name, column * PITCH_X, row * PITCH_Y))
     for row in range(rows):
         for column in range(columns):
             if grid.get((column, row), "D") == "D":
