@@ -50,6 +50,19 @@ proc dnl::readSweep {path} {
     return [list mod $mod bias $bias]
 }
 
+# Refuse a sweep whose points fell back to a transient operating point, which is not a DC solution
+proc dnl::checkLog {path} {
+    if {![file isfile $path]} {
+        fail "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*Transient op.*$} $text line]} {
+        fail "[file tail $path] shows a transient operating point fallback: [string trim $line]"
+    }
+}
+
 # Worst absolute DNL in LSB of a list of currents, one a code, and whether every step rises
 proc dnl::linearity {name currents} {
     set span [expr {[lindex $currents end] - [lindex $currents 0]}]
@@ -71,6 +84,7 @@ proc dnl::linearity {name currents} {
 
 proc dnl::measure {directory} {
     set sweep [readSweep [file join $directory dac.dat]]
+    checkLog [file join $directory run.log]
 
     # modulation current by MOD code, from the two states
     set modulation {}

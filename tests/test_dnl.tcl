@@ -45,6 +45,9 @@ proc writeSweep {name {modWeights {1 2 4 8 16}} {biasWeights {1 2 4 8}} {unit 10
     }
     puts -nonewline $channel $extra
     close $channel
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\ndac: done"
+    close $channel
     return $folder
 }
 
@@ -113,6 +116,20 @@ test dnl-missing-point "a missing low state fails" -body {
     close $channel
     dnl::measure $folder
 } -returnCodes error -match glob -result {MOD 17 has no low-state point}
+
+test dnl-missing-log "a sweep without its ngspice log fails" -body {
+    set folder [writeSweep nolog]
+    file delete [file join $folder run.log]
+    dnl::measure $folder
+} -returnCodes error -match glob -result {missing file*run.log}
+
+test dnl-transient-fallback "a sweep point that fell back to a transient operating point fails" -body {
+    set folder [writeSweep fallback]
+    set channel [open [file join $folder run.log] a]
+    puts $channel "Note: Transient op started\nNote: Transient op finished successfully"
+    close $channel
+    dnl::measure $folder
+} -returnCodes error -match glob -result {run.log shows a transient operating point fallback: Note: Transient op started}
 
 file delete -force $workDir
 cleanupTests

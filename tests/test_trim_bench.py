@@ -54,6 +54,13 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(figures["low_trimmed_ma"], low, places=3)
         self.assertIn("trimming at 3.3 V and 27 C", progress)
 
+    def test_one_simulator_a_tester(self):
+        code, figures, progress = self.run_bench("--vdd", "3.135", "--temp", "85")
+        self.assertEqual(code, 0, progress)
+        decks = sorted(path.name for path in Path(self.folder.name).glob("*.sp"))
+        self.assertEqual(decks, ["corner.sp", "trim.sp"])
+        self.assertEqual(progress.count("starting ngspice"), 2)
+
     def test_corner_from_the_environment(self):
         code, figures, progress = self.run_bench(environment={"SIGNOFF_VDD": "3.135", "SIGNOFF_TEMP": "85"})
         self.assertEqual(code, 0, progress)

@@ -33,9 +33,9 @@ def run(arguments):
 
     # Trim once at the trim conditions
     progress(f"trimming at {procedure.TRIM_SUPPLY_V:g} V and {procedure.TRIM_TEMPERATURE_C:g} C")
-    trim_tester = NgspiceTester(temperature_c=procedure.TRIM_TEMPERATURE_C, supply_v=procedure.TRIM_SUPPLY_V,
-                                override=True, label="trim", **common)
-    result = procedure.Trim(trim_tester, report=progress).run()
+    with NgspiceTester(temperature_c=procedure.TRIM_TEMPERATURE_C, supply_v=procedure.TRIM_SUPPLY_V,
+                       override=True, label="trim", **common) as trim_tester:
+        result = procedure.Trim(trim_tester, report=progress).run()
     for note in result.notes:
         progress(f"note: {note}")
     progress(f"trimmed to MOD {result.mod_code} BIAS {result.bias_code} after {result.measurements} measurements: "
@@ -43,12 +43,12 @@ def run(arguments):
 
     # Hold the codes and measure at the corner
     progress(f"measuring at the corner's {supply_v:g} V and {temperature_c:g} C")
-    corner_tester = NgspiceTester(temperature_c=temperature_c, supply_v=supply_v, label="corner", **common)
-    # The rsil terminations add their temperature coefficient at the corner, so the pins may read 33% high
-    corner = procedure.Trim(corner_tester, temperature_c=temperature_c, supply_v=supply_v, report=progress,
-                            input_tolerance=procedure.CORNER_INPUT_TOLERANCE)
-    untrimmed = corner.measure(procedure.NOMINAL_MOD, procedure.NOMINAL_BIAS)
-    trimmed = corner.measure(result.mod_code, result.bias_code)
+    with NgspiceTester(temperature_c=temperature_c, supply_v=supply_v, label="corner", **common) as corner_tester:
+        # The rsil terminations add their temperature coefficient at the corner, so the pins may read 33% high
+        corner = procedure.Trim(corner_tester, temperature_c=temperature_c, supply_v=supply_v, report=progress,
+                                input_tolerance=procedure.CORNER_INPUT_TOLERANCE)
+        untrimmed = corner.measure(procedure.NOMINAL_MOD, procedure.NOMINAL_BIAS)
+        trimmed = corner.measure(result.mod_code, result.bias_code)
 
     print(f"mod_code = {result.mod_code}")
     print(f"bias_code = {result.bias_code}")

@@ -43,9 +43,9 @@ The tester writes one plain-text file for each pair of codes. The first line is 
 
 ## ngspice tester
 
-For each pair of codes the tester writes a deck that includes the corner header, the leaf blocks, ip/vcsel_driver.sp and benches/fixture.sp, and holds the data with the fixture's tester subcircuit. The deck solves the high state, reverses the forced pin currents with `alter`, and solves the low state. Note that `alter` keeps the parsed circuit, so both states see the same mismatch draw. Every deck of one run reads the same header and seed, so every measurement of a part sees the same draw too.
+Each tester runs one ngspice process in pipe mode (`ngspice -p`) for all of its measurements. Its deck includes the corner header, the leaf blocks, ip/vcsel_driver.sp and benches/fixture.sp, and holds the data with the fixture's tester subcircuit. Every state is one point of a DC sweep that pauses after the point, so the next codes or data state, set with `alter`, start from the last solution. A measurement solves a balanced input at the new codes, the high state, the balanced input again and the low state. The balanced points keep ngspice's predictor from overshooting when the state flips. Note that `alter` keeps the parsed circuit, so every measurement of a part sees the same mismatch draw.
 
-The tester checks the ngspice log as well as the file. A nonzero exit, an error line, a missing state or an analysis at the wrong temperature fails the run. The log's transient fallback notes are assigned to the state in which they appear.
+The tester checks the ngspice output as well as the values. A dead process, an error line, a missing state, a point at the wrong temperature or a count of solved points that does not match fails the run. A transient fallback is assigned to the state whose point (or whose balanced point) fell back. The output of one command is read for at most 2000 lines, and one process takes at most 64 measurements.
 
 ## Running the bench
 
