@@ -70,6 +70,9 @@ ipreampa ba 0 dc {standing+steered/2} ac 0.5
 ipreampd bd 0 dc {standing+steered/2} ac -0.5
 + pwl(0 {standing+steered} 1.5n {standing+steered} {1.5n+edge} {standing} 3n {standing} {3n+edge} {standing+steered})
 
+* Shunt every node with 1 Tohm, since the extraction leaves the rppd bodies floating.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 
@@ -84,7 +87,7 @@ let peaking_db = 20*log10(vecmax(gain)/gain_low)
 print bandwidth_ghz peaking_db
 
 * one high bit with real edges, 20-80% rise of the junction current
-tran 0.5p 4n
+tran 2p 4n
 let current = i(vlaser)
 meas tran low_level avg current from=1.2n to=1.5n
 meas tran high_level avg current from=2.7n to=3.0n
