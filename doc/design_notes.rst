@@ -109,14 +109,14 @@ time; their figures explain a decision and are not results of the macro.
     One to three of the dac bench's 80 operating points failed at some cold corners with the
     default options. Fix: a minimum PMOS clamp on IREF, which the ideal bench source otherwise
     drives without limit while the loop settles, and ``noopiter rshunt=1e12 gmin=1e-10`` in the
-    dac bench.
+    dac bench. The bench now steps the codes in DC sweeps (item 25).
 
 18. Bandwidth after the anode units were widened
     The 4 um units moved the anode pole from 8.5 to 7.6 GHz (R_L C_L 20.9 ps), and the zero
     that had been set for 3 um units left 14.9 GHz at fast_hot. Fix: 2C_e of 0.65 pF, so
     R_e C_e is again 15% over R_L C_L. The bandwidth is then 16.4 GHz at fast_hot.
 
-19. Modulation drift after trim (open)
+19. Modulation drift after trim (fixed by item 24)
     With the part trimmed at 3.3 V and 27 C, 4 of the 50 trim samples fall out of the 3%
     window at slow_hot and 4 of them exceed 1.65 mA in the low state at slow_cold. Cause: the
     anode units run at an overdrive near 0.8 V, so at 3.135 V the high-state anode leaves them
@@ -137,3 +137,176 @@ time; their figures explain a decision and are not results of the macro.
     of each such run, a UI clear of the next edge and at least 3.5 UI after the run's own
     first edge. On the same records the amplitude then reads 5.46 mA at slow_hot.
 
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+The entries below were met while the driver was brought to every corner and the output
+stage and tail DAC were drawn. Runs marked "scratch" used configurations under ``build/``
+that differ from ``signoff/roamod.toml`` as each entry says.
+
+21. V_CE of devices off the signal path
+    The eye deck measured V_CE on 16 signal-path nodes, while the bias block's column sink
+    sat at 1.64 V (fast_hot) and 1.62 V (fast_cold) and the helper follower at 1.53 V
+    (fast_hot) in the operating point, over the 1.5 V limit. Cause: collector drops sized
+    at typ against a supply that rises 0.165 V and rppd that falls about 10% at bcs. Fix:
+    the eye deck now probes every npn13G2, from a list that ``scripts/npn_probes.tcl``
+    writes from ``ip/*.sp``, and the drops were raised (column sink 1.3 kohm, follower
+    2.9 kohm, PG sinks 1.1 kohm, rail follower 74 ohm, input followers 165 ohm). In the
+    operating point the largest V_CE is then 1.40 V (rail follower, fast_hot), and the
+    moved devices keep at least 0.5 V at the slow corners (scratch op runs, all five
+    corners, both data states).
+
+22. Zero placed for small signal
+    With R_e C_e 15% over the anode's R_L C_L, the zero flattened the small-signal response
+    but left eye opening unused. Eye and ac runs at four corners, with 20 fF of extra load
+    on ANODE and DUMMY as margin for the drawn core (scratch, output stage as schematic):
+
+    ======== ============ ============== ============== ============== ============ ===========
+    2C_e     typ eye      fast_hot eye   slow_cold eye  slow_hot eye   fast_hot BW  peaking
+    ======== ============ ============== ============== ============== ============ ===========
+    0.65 pF  61.8%        61.2%          63.4%          62.4%          15.7 GHz     0.6 dB
+    0.9 pF   63.8%        62.8%          64.9%          63.9%          19.0 GHz     2.2 dB
+    1.1 pF   64.3%        63.8%          65.3%          64.2%          20.1 GHz     3.2 dB
+    1.3 pF   64.5%                                                     20.7 GHz     4.1 dB
+    ======== ============ ============== ============== ============== ============ ===========
+
+    The peaking column is the worst over the four corners (slow_cold). Above 0.9 pF the eye
+    gains little while the peaking grows and the slow_hot amplitude falls (5.42 mA at
+    0.9 pF, 5.40 mA at 1.1 pF before item 24). Fix: 2C_e of 0.9 pF with R_e/2 of 37 ohm,
+    so R_e C_e is about 33 ps, 1.6 times the anode's R_L C_L. Item 29 later moved the pair
+    to 33 ohm and 1.0 pF at the same time constant.
+
+23. Anode capacitance budget
+    The eye loses about one point for every 5.5 fF on ANODE. Measured by an ac probe of
+    each contributor at 1 GHz, typ, low and high state (scratch):
+
+    ================================================ ==============
+    Contributor                                      Capacitance
+    ================================================ ==============
+    anode DAC drains, 61 units                       95 to 101 fF
+    shunt cascode collector (npn13G2 Nx 8)           20 to 22 fF
+    output stage wiring on ANODE, extracted          6.7 fF
+    top-level wiring, estimate                       20 fF
+    on-chip total                                    142 to 148 fF
+    pad (fixture)                                    150 fF
+    VCSEL junction behind 62 ohm (fixture)           100 fF
+    ================================================ ==============
+
+    The drawn output stage puts 6.7 fF on ANODE, 3.3 fF under the estimate it replaced.
+    With 2C_e of 0.9 pF the typ eye is 67.1% with the output stage extracted against 63.8%
+    with 20 fF of extra anode load, so the margin over the 60% limit at typ is worth about
+    39 fF of further anode capacitance.
+
+24. Drift after a single trim
+    Trimmed at 3.3 V and 27 C, the modulation fell 2.6% at slow_hot and the low state rose
+    0.10 mA at slow_cold. DC runs with probes in the tail and anode paths (scratch) split
+    the slow_hot modulation loss into 1.65% from the anode array, which loses more current
+    between its low and high anode levels near 3.135 V, 0.6% from the tail, and 0.3% from
+    the switch and cascode current gain. Three ways were weighed. Wider anode units at a
+    lower overdrive leave 1.8% at 6 um and cost about 2 points of eye per micrometre. A
+    trim target moved to centre the drift would leave about 2.5% in modulation and 0.11 mA
+    in the low state at the edges of the window, with no margin for the spread of the drift
+    over mismatch. Fix: the block ``anode_replica`` holds six anode units at each anode
+    level, through PMOS cascodes whose gates sit at VB and at 0.44 V (an anode unit into
+    3.1 kohm of rppd), subtracts the two groups' currents in an hv NMOS mirror, and adds
+    nine times the difference to the tail, so the tail grows by what the 54 anode units of the
+    nominal code lose. The drift after trim (DC, nominal codes, scratch) became:
+
+    =========== =================== ===================
+    Corner      modulation drift    low-state drift
+    =========== =================== ===================
+    slow_hot    -1.3%               +0.003 mA
+    slow_cold   +0.4%               +0.033 mA
+    fast_hot    +0.5%               +0.032 mA
+    fast_cold   +0.2%               +0.049 mA
+    =========== =================== ===================
+
+    The nominal-code modulation rose from 5.75 to 6.04 mA at typ, which also lifts the
+    eye amplitude at slow_hot. The block costs about 6 mW.
+
+25. CPU time of the dac bench and the trim
+    The dac bench reset and solved each of its 80 operating points from scratch, 200 to
+    400 CPU s a corner, and the planted DAC fault reruns it at every corner. The trim started
+    a new ngspice process for every pair of codes, 12 a sample. Fix: the dac bench feeds the
+    code pins from two swept sources in the Norton form of the fixture's level sources, so
+    three DC sweeps step every code from the last solution (typ, schematic: 215 to 49 CPU s,
+    worst DNL 0.0607 against 0.0606 LSB). The trim's tester keeps one ngspice process in pipe
+    mode for all its measurements, each state a paused DC sweep point after a balanced one, so
+    a sample starts 2 processes and needs half the Newton iterations (54990 against 26989 over
+    one sample at each corner), with the same codes and figures. A change of BIAS code still
+    does not converge from the last solution and is solved through gmin stepping; the cause
+    was not found.
+
+26. Eye runs with the tail DAC extracted
+    With the tail DAC extracted, one typ eye run took about 420 CPU s against about 220 s on
+    the schematic. Cause: Magic extracts each rppd body as a net of its own with only
+    capacitors on it, so the solver carries 76 floating nets. The layout covers each body with
+    its emitter's own Metal2, which took the first 0.6 ns of the run from 61 to 51 CPU s.
+    Fix: the eye deck shunts every node with 1 Tohm, which gives those nets a DC path (96 to
+    63 CPU s on the first 1.2 ns), and caps the time step at 2 ps. On the extracted driver at
+    typ the figures moved from the 0.5 ps run as follows (scratch):
+
+    ============ ======== ============ =========== ============== ============
+    Step cap     CPU      vertical     horizontal  crossing       amplitude
+    ============ ======== ============ =========== ============== ============
+    0.5 ps       309 s    68.17%       0.9226 UI   50.52%         5.899 mA
+    1 ps         165 s    68.08%       0.9228 UI   50.58%         5.899 mA
+    2 ps         110 s    68.01%       0.9239 UI   50.65%         5.900 mA
+    ============ ======== ============ =========== ============== ============
+
+    On the schematic driver the same 2 ps cap read 0.39 points less vertical opening than
+    0.5 ps, and 1 ps 0.12 points less. Part of that is the eye measurement's own sampling of
+    a coarser record. The margins of the eye rows are several points, so 2 ps is used and the
+    difference is stated here.
+
+27. Interchangeable units lose their names in the extraction
+    The extracted tail DAC renamed the 76 unit emitter nets, because LVS can't tell
+    interchangeable units apart, so the eye bench's V_CE probes and the dc bench's tail
+    headroom lost their nodes. Fix: the layout puts each emitter's schematic name on it as
+    Metal2 text.
+
+28. Dummy tracking over temperature and process (open)
+    The dummy collector must sit within 0.1 V of the anode at the same current. The fixture's
+    VCSEL moves with neither temperature nor process, while every device the macro may use
+    does, and in the same direction: each npn13G2 junction drops about 80 mV from 0 to 85 C
+    and sits about 17 mV higher at ss than at ff, and rppd moves about 9% and rsil +11% and
+    -14% between wcs and bcs. Two junctions alone span about 195 mV at the low state. Three
+    circuits were tried after the first (worst figure over the corners, DC, schematic; the
+    scratch runs fed the dummy alone with 1.1 to 8.6 mA against the fixture's diode):
+
+    ======================================================= ======= ========= ========= ========= ========
+    Circuit                                                 typ     fast_hot  fast_cold slow_cold slow_hot
+    ======================================================= ======= ========= ========= ========= ========
+    two Nx 8 junctions and 49 ohm of rppd (first driver)    38 mV   165 mV    63 mV     109 mV    43 mV
+    hv NMOS diode, one Nx 8 junction and rppd (scratch)     80 mV   141 mV    63 mV     202 mV    97 mV
+    two Nx 8 junctions, 31 ohm rsil and 20 ohm rppd         44 mV   109 mV    70 mV     111 mV    48 mV
+    V_BE multiplier with an rsil and rppd ratio (scratch)   39 mV   108 mV    70 mV     110 mV    107 mV
+    ======================================================= ======= ========= ========= ========= ========
+
+    The hv NMOS diode's V_GS spreads 150 to 190 mV between ss and ff, and its drift grows
+    with current, so it cancels the junction drift at one current only. The V_BE multiplier
+    cancels the drift in both states, but its resistor ratio moves 8.8% between wcs and bcs
+    and its npn13G2 reaches 1.5 to 1.8 V of V_CE. A seeded search over these families
+    converged at 108 to 122 mV (scratch). The third circuit is kept, since it halves the
+    fast_hot miss at the same eye (67.98% against 68.01% at typ). The row stays open at
+    0.111 V, and the cascode headroom holds at every corner (0.47 V or more on the dummy
+    side).
+
+29. Tail headroom after the anode replica
+    The anode replica adds 0.3 to 0.44 mA to the tail, so at MOD 31 the conducting R_e/2
+    dropped 17 mV more, and the tail units' V_CE fell to 0.227 V at slow_hot and 0.230 V at
+    slow_cold against the 0.25 V floor. Fix: R_e/2 of 33 ohm and 2C_e of 1.0 pF, which keep
+    R_e C_e at 33 ps. The tail units then keep 0.258 V at slow_hot, the bandwidth reads 17.8
+    to 21.5 GHz with 0.7 to 2.4 dB of peaking, and the cascode and switch floors are unchanged
+    (dc and ac benches, all corners, both blocks extracted).
+
+30. DC continuation lost to a divider on VB
+    The low cascode's gate was first taken from a 10 kohm divider on VB. With it, nearly
+    every code step of the dac bench's DC sweeps and of the trim failed to converge from the
+    last solution and fell back to gmin stepping, so one trim sample took about 90 CPU s
+    and one dac corner several minutes. Ideal resistors in the divider did the same, while an
+    ideal source on the gate or a 1 kohm divider did not. Fix: the gate is fed by its own
+    anode unit into 3.1 kohm of rppd. A MOD-only sweep at typ then took 7.9 CPU s with one
+    cold point, against 57.6 s with 16 cold points (scratch). The drift after trim is within
+    0.2 points of the divider's (item 24).

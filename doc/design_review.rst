@@ -34,9 +34,9 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
      - R_e C_e falls to 0.81 of nominal at bcs while the anode pole barely moves, so the zero
        leaves the pole and the bandwidth falls under 15 GHz at fast_hot.
      - Serious
-     - R_e in rppd, R_e C_e set 15% over R_L C_L at typ, switches and cascodes of Nx 8, a
-       50 ohm preamp load. A zero placed 15% above the pole frequency gave 13.1 GHz at
-       fast_hot; the 15% longer time constant gives 16.3 GHz (design notes, item 8).
+     - R_e in rppd, switches and cascodes of Nx 8, a 50 ohm preamp load. A zero placed 15%
+       above the pole frequency gave 13.1 GHz at fast_hot; R_e C_e is now 1.6 times R_L C_L
+       (design notes, items 8, 22 and 29).
      - ``bandwidth`` at every corner
    * - R4
      - At full steering the anode settles with its own time constant, so the eye rests on the
@@ -80,8 +80,9 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
    * - R10
      - One diode in the dummy load sits far below the VCSEL, and the dummy cascode saturates.
      - Minor
-     - Two diode-connected npn13G2 of Nx 8 with 49 ohm of rppd.
-     - ``dummy_tracking`` (dc bench), pending at two corners with its figure
+     - Two diode-connected npn13G2 of Nx 8 with 31 ohm of rsil and 20 ohm of rppd in series.
+     - ``dummy_tracking`` (dc bench), open at 0.111 V after three recorded attempts (design
+       notes, item 28)
    * - R11
      - The bare anode crosses near 48%.
      - Minor
@@ -140,3 +141,41 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
        bits. The last bit, as first suggested, still carries the foot of the driver's next edge
        at its centre (design notes, item 20).
      - ``eye_amplitude``; ``tests/test_eye.tcl``
+   * - L1
+     - The eye deck measured V_CE on 16 nodes. At fast_cold and fast_hot the bias block's
+       column sink sat at 1.62 V and 1.64 V and its helper follower at 1.53 V, so
+       ``vce_max`` read 1.48 V and passed while the driver broke 1.5 V.
+     - Serious
+     - ``scripts/npn_probes.tcl`` lists every npn13G2 of ``ip/`` and writes the eye deck's
+       probes, and the eye measurement names the device with the largest V_CE. Larger
+       collector drops in the bias block and the input buffer (design notes, item 21).
+     - ``vce_max`` at every corner; ``tests/test_npn_probes.tcl``, ``tests/test_eye.tcl``
+   * - L2
+     - 30 fF more on ANODE took the typ eye from 64.0% to 58.5%, about one point per 5.5 fF,
+       and the drawn output stage puts its collector wiring there.
+     - Serious
+     - The anode capacitance is budgeted by contributor (design notes, item 23), the zero
+       is moved for the eye (L3), and the drawn output stage is extracted in every roamod
+       bench. Its ANODE wiring extracts to 6.7 fF against the 10 fF estimate.
+     - ``eye_vertical`` at every corner with the output stage extracted
+   * - L3
+     - The zero was placed for small signal. Doubling 2C_e raised the eye by 2.6 to 3.7
+       points at three corners with 2 to 4 dB of peaking.
+     - Minor
+     - R_e C_e of 33 ps (now R_e/2 of 33 ohm and 2C_e of 1.0 pF), chosen from eye runs at
+       four corners and four values with 20 fF of extra anode load (design notes, items 22
+       and 29). The ac bench prints the peaking, 0.7 to 2.4 dB over the corners.
+     - ``eye_vertical``, ``bandwidth`` (ac bench prints ``peaking_db``)
+   * - L4
+     - The preamp's 5 ohm emitter resistors were rppd of 0.1 um, under Rppd.e.
+     - Minor
+     - rsil of 4 um by 1.6 um, within the kit's minimums. Every resistor of the driver is
+       0.5 um long or more.
+     - ``dc`` and ``eye`` benches; the drawn blocks pass the kit's DRC
+   * - L5
+     - ``.ci/run`` took 178 CPU minutes, a third of it in 80 operating points solved from
+       scratch and their fault rerun.
+     - Minor
+     - The dac bench solves the code sweep as one continuation, and the trim keeps one
+       ngspice process for each set of conditions (design notes, item 26).
+     - The CPU time of CI, measured side by side with the previous commit (README)

@@ -20,9 +20,11 @@ xlow5 low PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps
 xlow6 low PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xlowcascode difference lowgate low low sg13_hv_pmos w=48u l=0.4u ng=4 ad=9.12p as=12.72p pd=49.82u ps=74.54u
 
-* half of VB for the low cascode, 0.43 V under the high one like the VCSEL's two levels
-xlowgatetop VB lowgate VSS rppd w=1u l=38u      ; 10 kohm, 44 uA from the VB follower
-xlowgatebottom lowgate VSS VSS rppd w=1u l=38u
+* gate of the low cascode, 0.43 V under VB like the VCSEL's two levels
+* Feed it from its own anode unit, not from a divider on VB. A divider on VB made nearly every
+* DC continuation step of the driver fail and fall back to gmin stepping.
+xlowgatesource lowgate PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; anode unit, 140 uA
+xlowgateload lowgate VSS VSS rppd w=1u l=11.7u     ; 3.1 kohm, 0.44 V at 140 uA
 xlowgatedecouple lowgate VSS cap_cmim w=10u l=10u
 
 * subtract the high group's current from the low group's
