@@ -10,12 +10,7 @@ proc dnl::fail {message} {
 
 # Read the sweep: "mod CODE high|low CURRENT_UA" and "bias CODE CURRENT_UA" lines
 proc dnl::readSweep {path} {
-    if {![file isfile $path]} {
-        fail "missing file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [figures::readText $path dnl::fail] \n]
 
     set mod {}
     set bias {}
@@ -52,12 +47,7 @@ proc dnl::readSweep {path} {
 
 # Refuse a sweep whose points fell back to a transient operating point, which is not a DC solution
 proc dnl::checkLog {path} {
-    if {![file isfile $path]} {
-        fail "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [figures::readText $path dnl::fail]
     if {[regexp -line {^.*Transient op.*$} $text line]} {
         fail "[file tail $path] shows a transient operating point fallback: [string trim $line]"
     }

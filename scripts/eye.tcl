@@ -23,12 +23,7 @@ proc eye::progress {message} {
 
 # Read the bench parameters
 proc eye::readParameters {path} {
-    if {![file isfile $path]} {
-        fail "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [figures::readText $path eye::fail]
 
     set parameters {}
     set lineNumber 0
@@ -139,12 +134,7 @@ proc eye::readRecord {path} {
 
 # Read the largest V_CE of each npn13G2 and pick the worst device
 proc eye::readVce {path} {
-    if {![file isfile $path]} {
-        fail "missing file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [figures::readText $path eye::fail] \n]
     set file [file tail $path]
 
     set worst -Inf

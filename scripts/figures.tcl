@@ -20,3 +20,14 @@ proc figures::main {tool errorCode measure format arguments} {
         puts [format "%s = $format" $name $value]
     }
 }
+
+# Read a whole input file, or fail through the caller's own fail command
+proc figures::readText {path failCommand} {
+    if {![file isfile $path]} {
+        {*}$failCommand "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}

@@ -44,7 +44,9 @@ def deck(header, netlist, driver, fixture, temperature_c=None, supply_v=None, la
     if supply_v is not None:
         lines.append(f".param vdd={supply_v:g}")
 
-    lines += [f".include {netlist}",
+    # Shunt every node with 1 Tohm. The extraction leaves each rppd body a net with no DC path.
+    lines += [".options rshunt=1e12",
+              f".include {netlist}",
               f".include {driver}",
               f".include {fixture}",
               "xdata inp inn tester",
