@@ -116,7 +116,7 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
        own name.
      - None
      - None: the lock check accepts a configuration that includes another locked file.
-     - Not exercised yet (no drawn block)
+     - ``signoff/output_stage.toml`` and ``signoff/tail_dac.toml`` pass their lock check
    * - C1
      - A capacitor between the anode and the dummy collector, which swing in antiphase, sees
        twice the swing and adds 2 C_N of load instead of cancelling it.

@@ -22,34 +22,34 @@ through static code pins. The output stage and the tail DAC are drawn from the k
 
 ## Results
 
-The figures below come from run R2, `signoff run signoff/roamod.toml` at commit 37ec79b with
-the pending list of this commit, whose verdict was SIGNOFF OPEN (every failed item is on the
-pending list). In every roamod bench the output stage and the tail DAC are simulated from
-their extracted layouts (capacitance only) and the other blocks from their schematics with
-estimated wire loads; the table calls this view "extracted core". The Verilog-A model is not
-built yet.
+The figures below come from run R4, the `.ci/run` from a clean clone of commit d6fe52a with
+an empty HOME, whose `signoff run signoff/roamod.toml` ended in SIGNOFF OPEN (every failed
+item is on the pending list) and whose drawn-block configurations ended in SIGNOFF PASS. In
+every roamod bench the output stage and the tail DAC are simulated from their extracted
+layouts (capacitance only) and the other blocks from their schematics with estimated wire
+loads; the table calls this view "extracted core". The Verilog-A model is not built yet.
 
 | Figure | Value | Where | View | Run | Limit |
 |---|---|---|---|---|---|
-| 25 Gb/s vertical eye opening | 68.3% | typ | extracted core | R2 | at least 60% |
-| 25 Gb/s vertical eye opening, worst corner | 66.8% | fast_hot | extracted core | R2 | at least 60% |
-| 25 Gb/s horizontal eye opening, worst corner | 0.919 UI | fast_cold | extracted core | R2 | at least 0.6 UI |
-| Eye amplitude, worst corner | 5.80 mA | slow_hot | extracted core | R2 | 5.4 to 6.6 mA |
-| Eye crossing, 8 mismatch samples | 49.3 to 53.5% | typ | extracted core | R2 | 45 to 55% |
-| Largest V_CE of any of the 133 npn13G2 in the eye runs | 1.41 V | fast_hot, rail follower | extracted core | R2 | at most 1.5 V |
-| Supply power, nominal codes | 121.2 mW | typ | extracted core | R2 | at most 150 mW |
-| Small-signal bandwidth, worst corner | 17.8 GHz | slow_hot | extracted core | R2 | at least 15 GHz |
-| Modulation after trim, 10 samples a corner | 5.90 to 6.12 mA | all | extracted core | R2 | 5.82 to 6.18 mA |
-| Modulation before trim (nominal codes) | 5.78 to 6.37 mA | all | extracted core | R2 | printed only |
-| Low state after trim | 1.41 to 1.62 mA | all | extracted core | R2 | 1.35 to 1.65 mA |
-| 32 Gb/s vertical eye opening, worst corner | 51.6% | slow_hot | extracted core | R2 | at least 40% (stretch) |
-| Input return loss to 15 GHz, worst corner | -15.0 dB | slow_hot | extracted core | R2 | under -10 dB (stretch) |
-| Bias loop phase margin, worst | 85.5 deg | fast_hot | extracted core | R2 | at least 60 deg |
-| DAC worst DNL | 0.089 LSB | fast_hot | extracted core | R2 | at most 0.5 LSB |
-| Output cascode V_CE, least | 0.473 V | slow_hot | extracted core | R2 | at least 0.45 V |
-| Conducting switch V_CE, least | 0.414 V | fast_cold | extracted core | R2 | at least 0.40 V |
-| Tail unit V_CE, least | 0.258 V | slow_hot | extracted core | R2 | at least 0.25 V |
-| Dummy against anode at equal current | 0.111 V | slow_cold | extracted core | R2 | at most 0.1 V (open) |
+| 25 Gb/s vertical eye opening | 68.3% | typ | extracted core | R4 | at least 60% |
+| 25 Gb/s vertical eye opening, worst corner | 66.9% | fast_hot | extracted core | R4 | at least 60% |
+| 25 Gb/s horizontal eye opening, worst corner | 0.919 UI | fast_cold | extracted core | R4 | at least 0.6 UI |
+| Eye amplitude, worst corner | 5.78 mA | slow_hot | extracted core | R4 | 5.4 to 6.6 mA |
+| Eye crossing, 8 mismatch samples | 49.3 to 53.6% | typ | extracted core | R4 | 45 to 55% |
+| Largest V_CE of the 133 npn13G2 in the eye runs | 1.41 V | fast_hot, rail follower | extracted core | R4 | at most 1.5 V |
+| Supply power, nominal codes | 121.7 mW | typ | extracted core | R4 | at most 150 mW |
+| Small-signal bandwidth, worst corner | 17.8 GHz | slow_hot | extracted core | R4 | at least 15 GHz |
+| Modulation after trim, 10 samples a corner | 5.88 to 6.11 mA | all | extracted core | R4 | 5.82 to 6.18 mA |
+| Modulation before trim (nominal codes) | 5.74 to 6.38 mA | all | extracted core | R4 | printed only |
+| Low state after trim | 1.44 to 1.62 mA | all | extracted core | R4 | 1.35 to 1.65 mA |
+| 32 Gb/s vertical eye opening, worst corner | 51.6% | slow_hot | extracted core | R4 | at least 40% (stretch) |
+| Input return loss to 15 GHz, worst corner | -15.0 dB | slow_hot | extracted core | R4 | under -10 dB (stretch) |
+| Bias loop phase margin, worst | 85.5 deg | typ | extracted core | R4 | at least 60 deg |
+| DAC worst DNL | 0.089 LSB | fast_hot | extracted core | R4 | at most 0.5 LSB |
+| Output cascode V_CE, least | 0.476 V | slow_hot | extracted core | R4 | at least 0.45 V |
+| Conducting switch V_CE, least | 0.414 V | fast_cold | extracted core | R4 | at least 0.40 V |
+| Tail unit V_CE, least | 0.260 V | slow_hot | extracted core | R4 | at least 0.25 V |
+| Dummy against anode at equal current | 0.111 V | slow_cold | extracted core | R4 | at most 0.1 V (open) |
 
 The trim is done once at 3.3 V and 27 C, with the corner's process models and the sample's
 mismatch, and the codes are then held at the corner's supply and temperature. The dummy
@@ -57,16 +57,17 @@ tracking row stays open after three recorded attempts (`doc/design_notes.rst`, i
 
 The drawn blocks are signed off on their own by `signoff/output_stage.toml` and
 `signoff/tail_dac.toml`: the kit's DRC, LVS against the schematic, the capacitance extraction,
-and one row each on the block alone at every corner. Both end in SIGNOFF PASS.
+and one row each on the block alone at every corner, all from their extracted layouts. Both
+ended in SIGNOFF PASS in run R4, and the planted missing anode via was caught by LVS.
 
-| Block | Area | Row on the block alone | Worst, extracted | Limit |
+| Block | Area | Row on the block alone | Worst | Limit |
 |---|---|---|---|---|
-| output_stage | 4233 um2 | bandwidth from the switch bases to the VCSEL current | 26.0 GHz, fast_hot | at least 15 GHz |
+| output_stage | 4373 um2 | bandwidth from the switch bases to the VCSEL current | 26.2 GHz, slow_hot | at least 15 GHz |
 | tail_dac | 14163 um2 | tail current at MOD 15 | 5.89 mA, slow_hot | 5.1 to 7.2 mA |
 
 ![25 Gb/s eye at typ](doc/eye_typ.png)
 
-The eye is drawn by `scripts/plot_eye.tcl` from run R2's typical eye record. The layouts
+The eye is drawn by `scripts/plot_eye.tcl` from run R4's typical eye record. The layouts
 below are drawn by `layout/snapshot.py` (`make doc/output_stage_layout.png
 doc/tail_dac_layout.png`).
 
@@ -76,7 +77,15 @@ doc/tail_dac_layout.png`).
 
 ### CPU time
 
-CPU_PLACEHOLDER
+Run R4, the whole `.ci/run` (tests, layouts, the three configurations with their eye runs at
+five corners, eight mismatch samples and three 32 Gb/s corners, 50 trim samples, the other
+benches and both planted faults), took 116 CPU minutes and 20 minutes 52 seconds on 8 cores,
+so about an hour on 2 cores. It printed 179 passed, 0 failed. In the same session, a clean
+clone of the previous commit a5274a6 took 167 CPU minutes by the same measure (while other
+simulations loaded the machine), so CI now takes about 70% of that CPU time, not the half
+that was aimed at. The drawn blocks cost time of their own: run alone at typ, one eye run
+takes about 110 CPU s with both blocks extracted and a 2 ps step, and one trim sample 35 CPU s
+with the blocks extracted against 27 s on the schematic (design notes, items 25, 26 and 30).
 
 ## Running it
 
