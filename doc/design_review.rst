@@ -179,3 +179,53 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
      - The dac bench solves the code sweep as one continuation, and the trim keeps one
        ngspice process for each set of conditions (design notes, item 26).
      - The CPU time of CI, measured side by side with the previous commit (README)
+
+Review of the anode replica
+---------------------------
+
+The block ``anode_replica`` changed the architecture, so it was reviewed on its own by
+reading and by DC operating points of the whole driver at ss, tt and ff, 3.135 to 3.465 V and
+0 to 85 C, with the output stage and the tail DAC extracted. The loss of the real array was
+read from one anode unit in each state, times 54. The trim, the eye and mismatch were not
+rerun for this review. The three faults below are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The replica's levels come from VB and an rppd drop, not from the VCSEL, so it samples
+       the array's loss up to 0.21 V of V_SD away from the real anode levels (high level:
+       0.884 V against 1.020 V at ss, 3.135 V, 0 C). Its intended term gives 50% of the
+       needed correction at slow_hot and 164% at slow_cold. With fault A2 the residual is
+       -27 uA (-0.45%) at slow_hot and +45 uA (+0.76%) at fast_hot.
+     - Serious
+     - Open. Take both replica levels from the real anode levels, and fix A2 with it.
+     - ``mod_trimmed``, ``low_trimmed`` (met in run R4, 5.88 to 6.11 mA and 1.44 to 1.62 mA)
+   * - A2
+     - The NMOS mirror's input drain sits at about 1.25 V and its output at 0.81 to 1.00 V,
+       so the output sinks 10.8 to 21.9 uA less, 97 to 197 uA of added tail current, which
+       drifts by 77 uA over temperature at ff. Fixed alone, it would leave slow_hot at -0.83%.
+     - Minor
+     - Open. Cascode both sides of the mirror or hold both drains at one V_DS, together
+       with A1.
+     - As A1
+   * - A3
+     - The sense current is 27.6 to 45.2 uA, not 20 uA, so the 4 kohm emitter resistors
+       drop 0.13 to 0.20 V and the nine adding transistors sit at 0.146 V of V_CE at MOD 31,
+       ss, 3.135 V, 85 C, under the tail units' 0.25 V floor. Their current falls by 0.4%.
+     - Minor
+     - Open. Emitter resistors of about 1.8 kohm, and the adding transistors in the
+       ``tail_headroom`` row.
+     - Not covered: ``tail_headroom`` reads the tail DAC's units only
+
+Checked and not faults: every MOS device of the block is saturated at every corner (least
+margin 0.28 V), its largest npn13G2 V_CE is about 1.0 V, BIAS 0 and 15 move the correction by
+about 0.25% of 6 mA, a mismatch draw turns the difference negative only at about 4.6 sigma
+(by hand), the block has no loop of its own and cannot rest at zero current, and it draws
+1.85 mA (6.1 mW).
