@@ -223,7 +223,10 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     =========== =================== ===================
 
     The nominal-code modulation rose from 5.75 to 6.04 mA at typ, which also lifts the
-    eye amplitude at slow_hot. The block costs about 6 mW.
+    eye amplitude at slow_hot. The block costs about 6 mW. A review of the block found that its two levels
+    follow VB and rppd rather than the VCSEL's levels, and that its NMOS mirror runs at
+    unequal drain voltages, so part of the cancellation above is two errors that offset each
+    other. Both stay open (design review, A1 to A3).
 
 25. CPU time of the dac bench and the trim
     The dac bench reset and solved each of its 80 operating points from scratch, 200 to

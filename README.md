@@ -53,7 +53,10 @@ loads; the table calls this view "extracted core". The Verilog-A model is not bu
 
 The trim is done once at 3.3 V and 27 C, with the corner's process models and the sample's
 mismatch, and the codes are then held at the corner's supply and temperature. The dummy
-tracking row stays open after three recorded attempts (`doc/design_notes.rst`, item 28).
+tracking row stays open after three recorded attempts (`doc/design_notes.rst`, item 28). A
+review of the anode replica left three faults open (`doc/design_review.rst`, A1 to A3): the
+trim rows are met, but part of the replica's drift cancellation rests on two offsetting
+errors.
 
 The drawn blocks are signed off on their own by `signoff/output_stage.toml` and
 `signoff/tail_dac.toml`: the kit's DRC, LVS against the schematic, the capacitance extraction,
