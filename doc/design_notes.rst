@@ -238,8 +238,9 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     mode for all its measurements, each state a paused DC sweep point after a balanced one, so
     a sample starts 2 processes and needs half the Newton iterations (54990 against 26989 over
     one sample at each corner), with the same codes and figures. A change of BIAS code still
-    does not converge from the last solution and is solved through gmin stepping; the cause
-    was not found.
+    does not converge from the last solution and is solved through gmin stepping, even with
+    the pins ramped over four sweep points (16 against 13 cold points, scratch); the cause was
+    not found.
 
 26. Eye runs with the tail DAC extracted
     With the tail DAC extracted, one typ eye run took about 420 CPU s against about 220 s on
@@ -315,3 +316,9 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     anode unit into 3.1 kohm of rppd. A MOD-only sweep at typ then took 7.9 CPU s with one
     cold point, against 57.6 s with 16 cold points (scratch). The drift after trim is within
     0.2 points of the divider's (item 24).
+
+31. A resistor under the kit's minimum length
+    The preamp's 5 ohm emitter resistors were rppd of 0.1 um, which simulates but is under
+    the 0.5 um minimum of Rppd.e and can't be drawn. rppd has about 70 ohm of heads at 1 um
+    width, so a legal 5 ohm rppd would be over 100 um wide. Fix: rsil of 4 um by 1.6 um, whose
+    3100 ppm/K moves the 5 ohm by about 0.3 ohm over the temperature range.

@@ -130,13 +130,18 @@ def commands(mod, bias, measurement_name, point):
     return lines
 
 
-def read_log(text, temperature_c, point=None):
-    """Return {state: fell back} from an ngspice log, or raise TesterError if the run can't be trusted."""
-    # Drop the commands that pipe mode echoes after its prompt
+def printed_lines(text, task=""):
+    """Return what ngspice printed, less the commands that pipe mode echoes, or raise on an error line."""
     printed = [line for line in text.splitlines() if not PROMPT.match(line)]
     errors = [line.strip() for line in printed if ERROR.search(line)]
     if errors:
-        raise TesterError(f"ngspice printed '{errors[0][:120]}'")
+        raise TesterError(f"ngspice printed '{errors[0][:120]}'{task}")
+    return printed
+
+
+def read_log(text, temperature_c, point=None):
+    """Return {state: fell back} from an ngspice log, or raise TesterError if the run can't be trusted."""
+    printed = printed_lines(text)
 
     # Follow the states through the log; a fallback at the balanced point before a state counts against it
     state, started, detour, fallback, temperatures, points = None, False, False, {}, {}, {}
@@ -246,10 +251,7 @@ class NgspiceTester:
 
         # Check that the circuit loaded
         text = self.send(setup(), READY, "loading the circuit")
-        printed = [line for line in text.splitlines() if not PROMPT.match(line)]
-        errors = [line.strip() for line in printed if ERROR.search(line)]
-        if errors:
-            raise TesterError(f"ngspice printed '{errors[0][:120]}' while loading the circuit; see {self.log_path}")
+        printed_lines(text, f" while loading the circuit; see {self.log_path}")
 
     def send(self, lines, marker, task):
         """Send commands and an echo of the marker, and return what ngspice printed up to the marker."""
