@@ -1,4 +1,4 @@
-# DAC linearity from a dac bench sweep
+# DAC linearity from a MOD or BIAS DAC sweep
 
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
@@ -72,45 +72,56 @@ proc dnl::linearity {name currents} {
     return [list $worst $rising]
 }
 
-proc dnl::measure {directory} {
+# DNL and monotonicity of one DAC, "mod" on the modulation current or "bias" on the high-state current
+proc dnl::measure {kind directory} {
     set sweep [readSweep [file join $directory dac.dat]]
     checkLog [file join $directory run.log]
+    set other [dict get {mod bias bias mod} $kind]
+    if {[dict size [dict get $sweep $other]] > 0} {
+        fail "the [string toupper $kind] sweep holds [string toupper $other] points"
+    }
 
     # modulation current by MOD code, from the two states
-    set modulation {}
-    for {set code 0} {$code < 32} {incr code} {
-        foreach state {high low} {
-            if {![dict exists $sweep mod [list $code $state]]} {
-                fail "MOD $code has no $state-state point"
+    if {$kind eq "mod"} {
+        set currents {}
+        for {set code 0} {$code < 32} {incr code} {
+            foreach state {high low} {
+                if {![dict exists $sweep mod [list $code $state]]} {
+                    fail "MOD $code has no $state-state point"
+                }
             }
+            lappend currents [expr {[dict get $sweep mod [list $code high]] - [dict get $sweep mod [list $code low]]}]
         }
-        lappend modulation [expr {[dict get $sweep mod [list $code high]] - [dict get $sweep mod [list $code low]]}]
-    }
-    if {[dict size [dict get $sweep mod]] != 64} {
-        fail "the MOD sweep holds codes outside 0 to 31"
+        if {[dict size [dict get $sweep mod]] != 64} {
+            fail "the MOD sweep holds codes outside 0 to 31"
+        }
+        lassign [linearity modulation $currents] worst rising
+        return [list dnl_lsb $worst monotonic $rising]
     }
 
     # high-state current by BIAS code
-    set high {}
+    set currents {}
     for {set code 0} {$code < 16} {incr code} {
         if {![dict exists $sweep bias $code]} {
             fail "BIAS $code has no point"
         }
-        lappend high [dict get $sweep bias $code]
+        lappend currents [dict get $sweep bias $code]
     }
     if {[dict size [dict get $sweep bias]] != 16} {
         fail "the BIAS sweep holds codes outside 0 to 15"
     }
-
-    lassign [linearity modulation $modulation] modWorst modRising
-    lassign [linearity high-state $high] biasWorst biasRising
-    return [list dnl_mod_lsb $modWorst dnl_bias_lsb $biasWorst \
-        dnl_worst_lsb [expr {max($modWorst, $biasWorst)}] monotonic [expr {$modRising && $biasRising}]]
+    lassign [linearity high-state $currents] worst rising
+    return [list dnl_lsb $worst monotonic $rising]
 }
 
 proc dnl::main {arguments} {
-    puts "dnl: reading [file join [lindex $arguments 0] dac.dat]"
-    figures::main dnl DNL dnl::measure %.4f $arguments
+    lassign $arguments directory kind
+    if {[llength $arguments] != 2 || $kind ni {mod bias}} {
+        puts stderr "usage: tclsh scripts/dnl.tcl DIR mod|bias"
+        exit 2
+    }
+    puts "dnl: reading the [string toupper $kind] sweep in [file join $directory dac.dat]"
+    figures::main dnl DNL [list dnl::measure $kind] %.4f [list $directory]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
