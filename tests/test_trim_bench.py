@@ -61,6 +61,15 @@ class Figures(unittest.TestCase):
         self.assertEqual(decks, ["corner.sp", "trim.sp"])
         self.assertEqual(progress.count("starting ngspice"), 2)
 
+    def test_corner_at_the_trim_conditions(self):
+        code, figures, progress = self.run_bench("--vdd", "3.3", "--temp", "27", header="trim_standin_header_trim.sp")
+        self.assertEqual(code, 0, progress)
+        self.assertEqual((figures["mod_code"], figures["bias_code"]), (16, 7))
+        self.assertAlmostEqual(figures["mod_untrimmed_ma"], standin(15, 8, 27, 3.3)[0], places=3)
+        self.assertAlmostEqual(figures["mod_trimmed_ma"], standin(16, 7, 27, 3.3)[0], places=3)
+        self.assertAlmostEqual(figures["low_trimmed_ma"], standin(16, 7, 27, 3.3)[1], places=3)
+        self.assertEqual(progress.count("starting ngspice"), 1)
+
     def test_corner_from_the_environment(self):
         code, figures, progress = self.run_bench(environment={"SIGNOFF_VDD": "3.135", "SIGNOFF_TEMP": "85"})
         self.assertEqual(code, 0, progress)
@@ -70,7 +79,13 @@ class Figures(unittest.TestCase):
         code, figures, progress = self.run_bench("--vdd", "3.3", "--temp", "27")
         self.assertEqual(code, 1)
         self.assertEqual(figures, {})
-        self.assertIn("ran at 85 C, not 27 C", progress)
+        self.assertIn("the header runs at 85 C and 3.135 V, not the corner's 27 C and 3.3 V", progress)
+
+    def test_header_without_temperature(self):
+        code, figures, progress = self.run_bench("--vdd", "3.135", "--temp", "85", header="trim_standin_header_no_temp.sp")
+        self.assertEqual(code, 1)
+        self.assertEqual(figures, {})
+        self.assertIn("sets the temperature 0 times, not once", progress)
 
     def test_no_header(self):
         code, figures, progress = self.run_bench("--vdd", "3.3", "--temp", "27", header=None,

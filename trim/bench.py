@@ -2,10 +2,16 @@
 
 import argparse
 import os
+import re
 import sys
+from pathlib import Path
 
 from . import measurement, procedure
 from .ngspice import NgspiceTester, TesterError
+
+
+TEMPERATURE_LINE = re.compile(r"^\s*\.temp\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUPPLY_LINE = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 def progress(text):
@@ -19,6 +25,24 @@ def setting(value, variable, option):
     return value
 
 
+def header_conditions(path):
+    """Return the temperature and supply that a corner header sets, each exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise TesterError(f"{path.resolve()} is missing")
+    text = path.read_text()
+    found = {}
+    for name, pattern in (("temperature", TEMPERATURE_LINE), ("supply", SUPPLY_LINE)):
+        values = pattern.findall(text)
+        if len(values) != 1:
+            raise TesterError(f"{path} sets the {name} {len(values)} times, not once")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise TesterError(f"{path} sets the {name} to '{values[0]}', not a number") from None
+    return found["temperature"], found["supply"]
+
+
 def run(arguments):
     folder = setting(arguments.folder, "SIGNOFF_DIR", "--folder")
     header = setting(arguments.header, "SIGNOFF_HEADER", "--header")
@@ -28,27 +52,42 @@ def run(arguments):
         temperature_c = float(setting(arguments.temp, "SIGNOFF_TEMP", "--temp"))
     except ValueError as error:
         raise TesterError(f"the corner's supply or temperature is not a number ({error})") from None
+    # Hold the corner to what its header simulates
+    header_temperature_c, header_supply_v = header_conditions(header)
+    if abs(header_temperature_c - temperature_c) > 1e-6 or abs(header_supply_v - supply_v) > 1e-6:
+        raise TesterError(f"the header runs at {header_temperature_c:g} C and {header_supply_v:g} V, "
+                          f"not the corner's {temperature_c:g} C and {supply_v:g} V")
     common = {"folder": folder, "header": header, "netlist": netlist, "root": arguments.root,
               "driver": arguments.driver, "report": progress}
 
     # Trim once at the trim conditions
     progress(f"trimming at {procedure.TRIM_SUPPLY_V:g} V and {procedure.TRIM_TEMPERATURE_C:g} C")
+    at_trim = (abs(supply_v - procedure.TRIM_SUPPLY_V) < 1e-6
+               and abs(temperature_c - procedure.TRIM_TEMPERATURE_C) < 1e-6)
     with NgspiceTester(temperature_c=procedure.TRIM_TEMPERATURE_C, supply_v=procedure.TRIM_SUPPLY_V,
                        override=True, label="trim", **common) as trim_tester:
-        result = procedure.Trim(trim_tester, report=progress).run()
-    for note in result.notes:
-        progress(f"note: {note}")
-    progress(f"trimmed to MOD {result.mod_code} BIAS {result.bias_code} after {result.measurements} measurements: "
-             f"modulation {result.modulation_ma:.4f} mA, low {result.low_ma:.4f} mA")
+        trim = procedure.Trim(trim_tester, report=progress)
+        result = trim.run()
+        for note in result.notes:
+            progress(f"note: {note}")
+        progress(f"trimmed to MOD {result.mod_code} BIAS {result.bias_code} after {result.measurements} "
+                 f"measurements: modulation {result.modulation_ma:.4f} mA, low {result.low_ma:.4f} mA")
+
+        # Measure a corner at the trim conditions on the trim tester, whose DC points are the same
+        if at_trim:
+            progress("the corner is at the trim conditions, so the trim tester measures it")
+            untrimmed = trim.measure(procedure.NOMINAL_MOD, procedure.NOMINAL_BIAS)
+            trimmed = trim.measure(result.mod_code, result.bias_code)
 
     # Hold the codes and measure at the corner
-    progress(f"measuring at the corner's {supply_v:g} V and {temperature_c:g} C")
-    with NgspiceTester(temperature_c=temperature_c, supply_v=supply_v, label="corner", **common) as corner_tester:
-        # The rsil terminations add their temperature coefficient at the corner, so the pins may read 33% high
-        corner = procedure.Trim(corner_tester, temperature_c=temperature_c, supply_v=supply_v, report=progress,
-                                input_tolerance=procedure.CORNER_INPUT_TOLERANCE)
-        untrimmed = corner.measure(procedure.NOMINAL_MOD, procedure.NOMINAL_BIAS)
-        trimmed = corner.measure(result.mod_code, result.bias_code)
+    if not at_trim:
+        progress(f"measuring at the corner's {supply_v:g} V and {temperature_c:g} C")
+        with NgspiceTester(temperature_c=temperature_c, supply_v=supply_v, label="corner", **common) as corner_tester:
+            # The rsil terminations add their temperature coefficient at the corner, so the pins may read 33% high
+            corner = procedure.Trim(corner_tester, temperature_c=temperature_c, supply_v=supply_v, report=progress,
+                                    input_tolerance=procedure.CORNER_INPUT_TOLERANCE)
+            untrimmed = corner.measure(procedure.NOMINAL_MOD, procedure.NOMINAL_BIAS)
+            trimmed = corner.measure(result.mod_code, result.bias_code)
 
     print(f"mod_code = {result.mod_code}")
     print(f"bias_code = {result.bias_code}")

@@ -1,0 +1,4 @@
+* Stand-in corner at the trim conditions
+.option seed=1
+.temp 27
+.param vdd=3.3

@@ -4,7 +4,7 @@ The trim sets the modulation code MOD and the bias code BIAS of one driver, as a
 
 ## Search
 
-Each search is a successive approximation from the MSB down. A bit is kept while the measured current stays at or below the target, so the search ends on the highest code at or below the target. The code above it is then measured too, and the nearer of the two is kept. The lower code wins a tie. The first measurement is MOD 16 at BIAS 8, and a full trim takes eight to ten measurements.
+Each search starts from a code that has already been measured and steps along the secant of the DAC's transfer curve. The first step takes the DAC's design step (0.1 mA a MOD code, 0.14 mA a BIAS code), and every later step takes the slope between the two measured codes nearest the target. Each step aims just past the predicted crossing, so that one step usually brackets the target between two adjacent codes. After three codes the search halves the bracket instead, so a curved or broken DAC still ends within 12 steps. The nearer of the two bracketing codes is kept, and the lower code wins a tie. The first measurement is MOD 16 at BIAS 8, and a full trim usually takes four measurements.
 
 | Search | Codes | Measured value | Target | During the search |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The tester checks the ngspice output as well as the values. A dead process, an e
 
 ## Running the bench
 
-The bench trims at 3.3 V and 27 C, overriding the header's supply and temperature, then holds the codes and measures at the corner's own supply and temperature. It prints these figures on stdout and its progress on stderr.
+The bench trims at 3.3 V and 27 C, overriding the header's supply and temperature, then holds the codes and measures at the corner's own supply and temperature. The header must set the corner's temperature and supply exactly once each, at the values given to the bench. A corner at the trim conditions is measured on the trim tester, because its DC points are the same, so only one ngspice process runs there. It prints these figures on stdout and its progress on stderr.
 
 | Figure | Meaning |
 |---|---|
