@@ -40,6 +40,13 @@ foreach codes 15 31
   let cascode_vce = v(xdut.dummy) - v(xdut.xoutput.midd)
   let switch_vce = v(xdut.xoutput.midd) - v(xdut.xoutput.emitd)
   let tail_vce = v(xdut.tail) - v(xdut.xtail.emitter1)
+  * the replica's adders share the tail node
+  foreach adder 1 2 3 4 5 6 7 8 9
+    let adder_vce = v(xdut.tail) - v(xdut.xanodereplica.addemitter$adder)
+    if adder_vce lt tail_vce
+      let tail_vce = adder_vce
+    end
+  end
   let drop = v(xdut.xoutput.emitd) - v(xdut.tail)
   if cascode_vce lt cascode_vce_min_v
     let cascode_vce_min_v = cascode_vce
@@ -64,6 +71,13 @@ foreach codes 15 31
   let cascode_vce = v(anode) - v(xdut.xoutput.mida)
   let switch_vce = v(xdut.xoutput.mida) - v(xdut.xoutput.emita)
   let tail_vce = v(xdut.tail) - v(xdut.xtail.emitter1)
+  * the replica's adders share the tail node
+  foreach adder 1 2 3 4 5 6 7 8 9
+    let adder_vce = v(xdut.tail) - v(xdut.xanodereplica.addemitter$adder)
+    if adder_vce lt tail_vce
+      let tail_vce = adder_vce
+    end
+  end
   let drop = v(xdut.xoutput.emita) - v(xdut.tail)
   if cascode_vce lt cascode_vce_min_v
     let cascode_vce_min_v = cascode_vce

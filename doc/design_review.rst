@@ -187,7 +187,8 @@ The block ``anode_replica`` changed the architecture, so it was reviewed on its 
 reading and by DC operating points of the whole driver at ss, tt and ff, 3.135 to 3.465 V and
 0 to 85 C, with the output stage and the tail DAC extracted. The loss of the real array was
 read from one anode unit in each state, times 54. The trim, the eye and mismatch were not
-rerun for this review. The three faults below are open.
+rerun for this review. A1 is open. A2 and A3 were fixed afterwards, and their rows give
+the figures of the fix from the same kind of runs.
 
 .. list-table::
    :header-rows: 1
@@ -212,20 +213,27 @@ rerun for this review. The three faults below are open.
        so the output sinks 10.8 to 21.9 uA less, 97 to 197 uA of added tail current, which
        drifts by 77 uA over temperature at ff. Fixed alone, it would leave slow_hot at -0.83%.
      - Minor
-     - Open. Cascode both sides of the mirror or hold both drains at one V_DS, together
-       with A1.
-     - As A1
+     - Fixed. Both mirror devices sit under matched hv NMOS cascodes, all four 480 um by
+       1 um, whose gates are biased by 540 ohm of rppd in the input branch. Both drains sit at
+       0.33 to 0.39 V within 1 mV, and the spurious tail current is -0.5 to 1.6 uA. The least
+       MOS margin is 0.12 V (fast_hot). With this error gone, the drift after a trim at 27 C
+       is -1.73% in modulation at slow_hot and +0.09 mA in the low state at fast_hot (A1).
+     - dc bench at all five corners, with the block's operating points read from the same
+       decks (no row reads the mirror); ``mod_trimmed``, ``low_trimmed`` (trim bench at
+       slow_hot and fast_hot, 10 mismatch samples: 5.84 to 6.04 mA and 1.47 to 1.62 mA)
    * - A3
      - The sense current is 27.6 to 45.2 uA, not 20 uA, so the 4 kohm emitter resistors
        drop 0.13 to 0.20 V and the nine adding transistors sit at 0.146 V of V_CE at MOD 31,
        ss, 3.135 V, 85 C, under the tail units' 0.25 V floor. Their current falls by 0.4%.
      - Minor
-     - Open. Emitter resistors of about 1.8 kohm, and the adding transistors in the
-       ``tail_headroom`` row.
-     - Not covered: ``tail_headroom`` reads the tail DAC's units only
+     - Fixed. Emitter resistors of 1.8 kohm (rppd, 1 um by 6.74 um). With A2 fixed the sense
+       current is 12.5 to 34.8 uA, and the adders keep 0.284 V or more at MOD 31, 18 mV or
+       more above the tail units. The dc bench takes the nine adders into
+       ``tail_headroom`` at both codes and states, and reads 0.146 V on the earlier block.
+     - ``tail_headroom`` at every corner (dc bench: 0.266 to 0.285 V, set by the tail units)
 
 Checked and not faults: every MOS device of the block is saturated at every corner (least
-margin 0.28 V), its largest npn13G2 V_CE is about 1.0 V, BIAS 0 and 15 move the correction by
+margin 0.28 V, and 0.12 V with the cascoded mirror of A2), its largest npn13G2 V_CE is about 1.0 V, BIAS 0 and 15 move the correction by
 about 0.25% of 6 mA, a mismatch draw turns the difference negative only at about 4.6 sigma
 (by hand), the block has no loop of its own and cannot rest at zero current, and it draws
 1.85 mA (6.1 mW).
