@@ -46,9 +46,9 @@ class Figures(unittest.TestCase):
     def test_trimmed_at_27_c_and_measured_at_the_corner(self):
         code, figures, progress = self.run_bench("--vdd", "3.135", "--temp", "85")
         self.assertEqual(code, 0, progress)
-        self.assertEqual((figures["mod_code"], figures["bias_code"]), (16, 7))
+        self.assertEqual((figures["mod_code"], figures["bias_code"]), (17, 8))
         untrimmed, _ = standin(15, 8, 85, 3.135)
-        trimmed, low = standin(16, 7, 85, 3.135)
+        trimmed, low = standin(17, 8, 85, 3.135)
         self.assertAlmostEqual(figures["mod_untrimmed_ma"], untrimmed, places=3)
         self.assertAlmostEqual(figures["mod_trimmed_ma"], trimmed, places=3)
         self.assertAlmostEqual(figures["low_trimmed_ma"], low, places=3)
@@ -64,16 +64,16 @@ class Figures(unittest.TestCase):
     def test_corner_at_the_trim_conditions(self):
         code, figures, progress = self.run_bench("--vdd", "3.3", "--temp", "27", header="trim_standin_header_trim.sp")
         self.assertEqual(code, 0, progress)
-        self.assertEqual((figures["mod_code"], figures["bias_code"]), (16, 7))
+        self.assertEqual((figures["mod_code"], figures["bias_code"]), (17, 8))
         self.assertAlmostEqual(figures["mod_untrimmed_ma"], standin(15, 8, 27, 3.3)[0], places=3)
-        self.assertAlmostEqual(figures["mod_trimmed_ma"], standin(16, 7, 27, 3.3)[0], places=3)
-        self.assertAlmostEqual(figures["low_trimmed_ma"], standin(16, 7, 27, 3.3)[1], places=3)
+        self.assertAlmostEqual(figures["mod_trimmed_ma"], standin(17, 8, 27, 3.3)[0], places=3)
+        self.assertAlmostEqual(figures["low_trimmed_ma"], standin(17, 8, 27, 3.3)[1], places=3)
         self.assertEqual(progress.count("starting ngspice"), 1)
 
     def test_corner_from_the_environment(self):
         code, figures, progress = self.run_bench(environment={"SIGNOFF_VDD": "3.135", "SIGNOFF_TEMP": "85"})
         self.assertEqual(code, 0, progress)
-        self.assertAlmostEqual(figures["mod_trimmed_ma"], standin(16, 7, 85, 3.135)[0], places=3)
+        self.assertAlmostEqual(figures["mod_trimmed_ma"], standin(17, 8, 85, 3.135)[0], places=3)
 
     def test_corner_that_the_header_does_not_give(self):
         code, figures, progress = self.run_bench("--vdd", "3.3", "--temp", "27")

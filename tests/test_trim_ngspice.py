@@ -197,9 +197,9 @@ class StandIn(unittest.TestCase):
     def test_trim_overrides_the_corner(self):
         tester = self.make_tester(temperature_c=27, supply_v=3.3, override=True)
         result = procedure.Trim(tester).run()
-        self.assertEqual((result.mod_code, result.bias_code), (16, 7))
-        self.assertAlmostEqual(result.modulation_ma, 5.96, places=4)
-        self.assertAlmostEqual(result.low_ma, 1.46, places=4)
+        self.assertEqual((result.mod_code, result.bias_code), (17, 8))
+        self.assertAlmostEqual(result.modulation_ma, 6.06, places=4)
+        self.assertAlmostEqual(result.low_ma, 1.50, places=4)
 
     def test_one_process_for_the_whole_trim(self):
         tester = self.make_tester(temperature_c=27, supply_v=3.3, override=True)

@@ -69,8 +69,9 @@ class TableCase(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
 
     def trim(self, name):
+        # The tables were written around targets of 6.0 and 1.5 mA
         self.tester = TableTester(name, self.folder.name)
-        return procedure.Trim(self.tester).run()
+        return procedure.Trim(self.tester, modulation_target_ma=6.0, low_target_ma=1.5).run()
 
     def refused(self, name, *phrases):
         with self.assertRaises(procedure.TrimError) as caught:

@@ -9,8 +9,11 @@ MOD_BITS = 5
 BIAS_BITS = 4
 NOMINAL_MOD = 15
 NOMINAL_BIAS = 8
-TARGET_MODULATION_MA = 6.0
-TARGET_LOW_MA = 1.5
+
+# Targets that centre the drift after a trim at 27 C over supply and temperature, -1.7 to +1.0% in
+# modulation and 0 to +0.09 mA in the low state, inside the 6.0 mA and 1.5 mA windows
+TARGET_MODULATION_MA = 6.02
+TARGET_LOW_MA = 1.455
 INPUT_MV = 150.0
 
 # The forced currents meet the rsil terminations, which move by 14% with process at 27 C
@@ -101,8 +104,11 @@ class Trim:
     """Trims one part through a tester whose measure(mod, bias) returns a measurement file."""
 
     def __init__(self, tester, temperature_c=TRIM_TEMPERATURE_C, supply_v=TRIM_SUPPLY_V, report=None,
-                 input_tolerance=INPUT_TOLERANCE):
+                 input_tolerance=INPUT_TOLERANCE, modulation_target_ma=TARGET_MODULATION_MA,
+                 low_target_ma=TARGET_LOW_MA):
         self.tester = tester
+        self.modulation_target_ma = modulation_target_ma
+        self.low_target_ma = low_target_ma
         self.input_tolerance = input_tolerance
         self.temperature_c = temperature_c
         self.supply_v = supply_v
@@ -173,9 +179,9 @@ class Trim:
 
         # Search MOD on the difference, then BIAS on the low state
         mod = self.search("MOD", MOD_BITS, lambda code: self.measure(code, NOMINAL_BIAS).difference_ma,
-                          TARGET_MODULATION_MA, notes, first.mod, MOD_STEP_MA)
+                          self.modulation_target_ma, notes, first.mod, MOD_STEP_MA)
         bias = self.search("BIAS", BIAS_BITS, lambda code: self.measure(mod, code).low.current_ma,
-                           TARGET_LOW_MA, notes, NOMINAL_BIAS, BIAS_STEP_MA)
+                           self.low_target_ma, notes, NOMINAL_BIAS, BIAS_STEP_MA)
 
         final = self.measure(mod, bias)
         return TrimResult(mod_code=mod, bias_code=bias, modulation_ma=final.difference_ma,

@@ -1,6 +1,8 @@
 # Production trim
 
-The trim sets the modulation code MOD and the bias code BIAS of one driver, as a production tester would. The data input is held static and the DC VCSEL current is measured in both data states. MOD is searched on the difference of the two states, with a target of 6.0 mA. BIAS is then searched on the low-state current at the trimmed MOD, with a target of 1.5 mA. A part is trimmed once, at 3.3 V and 27 C, and keeps its codes at every supply and temperature.
+The trim sets the modulation code MOD and the bias code BIAS of one driver, as a production tester would. The data input is held static and the DC VCSEL current is measured in both data states. MOD is searched on the difference of the two states, with a target of 6.02 mA. BIAS is then searched on the low-state current at the trimmed MOD, with a target of 1.455 mA. A part is trimmed once, at 3.3 V and 27 C, and keeps its codes at every supply and temperature.
+
+The targets are not the specification's 6.0 and 1.5 mA. Over supply and temperature the trimmed currents drift by -1.7 to +1.0% in modulation and by 0 to +0.09 mA in the low state, and the targets put the middle of each drift on 6.0 and 1.5 mA.
 
 ## Search
 
@@ -8,8 +10,8 @@ Each search starts from a code that has already been measured and steps along th
 
 | Search | Codes | Measured value | Target | During the search |
 |---|---|---|---|---|
-| MOD | 0 to 31 | high-state less low-state current | 6.0 mA | BIAS 8 |
-| BIAS | 0 to 15 | low-state current | 1.5 mA | the trimmed MOD |
+| MOD | 0 to 31 | high-state less low-state current | 6.02 mA | BIAS 8 |
+| BIAS | 0 to 15 | low-state current | 1.455 mA | the trimmed MOD |
 
 Both DACs must give more current as the code rises. A DAC that is wired backwards would drive the search to one end of its range, so the trim compares every pair of codes that it measured and refuses the part when a higher code gives more than 0.01 mA less current. A target outside the DAC range is not an error. The search then keeps the end code and the result carries a note, so the out-of-range current is printed and judged against the specification's limits.
 
