@@ -56,3 +56,8 @@ clean:
 # layout snapshot of the tail DAC
 doc/tail_dac_layout.png: build/gds/tail_dac.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@
+
+# crossed corners inside the specification's ranges, outside CI
+.PHONY: crossed
+crossed:
+	tclsh crossed/run.tcl build/crossed/run

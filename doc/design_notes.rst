@@ -322,3 +322,41 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     the 0.5 um minimum of Rppd.e and can't be drawn. rppd has about 70 ohm of heads at 1 um
     width, so a legal 5 ohm rppd would be over 100 um wide. Fix: rsil of 4 um by 1.6 um, whose
     3100 ppm/K moves the 5 ohm by about 0.3 ohm over the temperature range.
+
+32. Why a BIAS code step is solved cold
+    A BIAS pin ramped in 66 mV steps (typ, extracted core, scratch) shows the cause. Between
+    1.2 and 1.45 V on the pin, the gate line's pass switch and its lift to VDD conduct together
+    and pull PG up, so the VCSEL current dips from 6.50 to 5.27 mA before it settles 0.137 mA
+    higher. Newton can't cross that dip from the last solution, even in small steps (6 cold
+    points in 50), and 400 iterations a point in place of 50 only made the trim slower (37.9
+    against 28.8 CPU s). The dip is harmless with static pins, but a code change while the
+    link runs glitches the anode current, so change BIAS only while the link is idle. The
+    benches live with the cold points and make fewer of them (items 33 and 34).
+
+33. Trim search
+    The successive approximation took eight measurements a part and three BIAS code steps,
+    each solved cold (item 32), about 29 CPU s a sample at typ. Fix: a secant search from the
+    first measurement, which brackets the target in four measurements with one BIAS step, and
+    halves the bracket after three codes so that a curved DAC still ends. At the trim
+    conditions (the typ corner) the trim tester also takes the corner's two measurements. One
+    sample with no mismatch then took 7.7 CPU s at typ against 32.4 s, and 23.9 s at
+    slow_hot (scratch runs of `signoff sim ... trim --samples 0`, extracted core), with the
+    same codes and figures.
+
+34. Planted DAC slip and the BIAS sweep
+    The fault of the MOD3 weight reruns its row at every corner, and the dac bench it reran
+    also swept BIAS, whose 16 cold points took two thirds of its time (84 CPU s at fast_hot).
+    Fix: a MOD bench and a BIAS bench, each with its own DNL and monotonic rows at the same
+    limits, and the fault aimed at mod_dnl. At fast_hot the MOD bench takes 25 CPU s and the
+    BIAS bench 59 s (scratch, extracted core), with the same DNL as before.
+
+35. Trim targets after the replica's mirror fix
+    With the replica's mirror cascoded (design review, A2), the error that had offset part of
+    A1 was gone, and the drift after a trim at 27 C grew to -1.73% in modulation at slow_hot
+    and +0.09 mA in the low state at fast_hot (DC operating points, extracted core). With
+    targets of 6.0 and 1.5 mA, ten mismatch samples read 5.84 mA at slow_hot and 1.62 mA at
+    fast_hot, 0.02 and 0.03 mA inside the limits. Fix: the trim aims at 6.02 and 1.455 mA,
+    which put the middle of each drift band (-1.73 to +1.00%, 0 to +0.09 mA) on 6.0 and
+    1.5 mA. Ten samples a corner then read 5.90 to 6.12 mA and 1.37 to 1.60 mA over the five
+    corners (scratch runs, `signoff sim ... trim -j 3`, extracted core). The low state's
+    margin is set by the BIAS step of 0.14 mA, which leaves up to 0.07 mA either way.

@@ -56,9 +56,11 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
      - A DAC bit of the wrong weight is absorbed by the trim, so no locked row turns from pass
        to fail.
      - Serious
-     - The dac bench sweeps every code and prints the worst DNL and monotonicity; the project's
-       ``dac_dnl`` row holds 0.5 LSB, and a planted wrong-weight bit is aimed at it.
-     - ``dac_dnl``, ``dac_monotonic``; fault ``tests/faults/dac_bit_weight.patch``
+     - The MOD and BIAS DAC benches sweep every code and print each DAC's worst DNL and
+       monotonicity; the project's ``mod_dnl`` and ``bias_dnl`` rows hold 0.5 LSB, and a
+       planted wrong-weight bit is aimed at ``mod_dnl``.
+     - ``mod_dnl``, ``mod_monotonic``, ``bias_dnl``, ``bias_monotonic``; fault
+       ``tests/faults/dac_bit_weight.patch``
    * - R7
      - A BIAS step as wide as the low-state tolerance lets a search that keeps the lower code
        stop a full step short.
@@ -93,12 +95,12 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
      - The DAC spans were not the specification's.
      - Minor
      - 4.5 to 7.6 mA and 6.44 to 8.54 mA contain the specification's spans with one unit size.
-     - ``dac`` bench
+     - ``mod_dac`` and ``bias_dac`` benches
    * - R13
      - CI could pass 120 minutes on a 2-core machine.
      - Minor
      - 32-bit preamble, 8 crossing samples, the 32 Gb/s row at three corners, a fault aimed at
-       the short dac bench. The CPU time of one eye run and of CI is recorded in the README.
+       the short MOD DAC bench. The CPU time of one eye run and of CI is recorded in the README.
      - CI duration
    * - R14
      - The helper loop's load runs from 45 to 76 bases (and the follower tails on VB).
@@ -176,8 +178,9 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
      - ``.ci/run`` took 178 CPU minutes, a third of it in 80 operating points solved from
        scratch and their fault rerun.
      - Minor
-     - The dac bench solves the code sweep as one continuation, and the trim keeps one
-       ngspice process for each set of conditions (design notes, item 26).
+     - The DAC benches solve the code sweep as one continuation, the trim keeps one ngspice
+       process for each set of conditions and brackets its targets with a secant search, and
+       the DAC fault reruns the MOD sweep alone (design notes, items 25, 33 and 34).
      - The CPU time of CI, measured side by side with the previous commit (README)
 
 Review of the anode replica
@@ -206,7 +209,11 @@ the figures of the fix from the same kind of runs.
        needed correction at slow_hot and 164% at slow_cold. With fault A2 the residual is
        -27 uA (-0.45%) at slow_hot and +45 uA (+0.76%) at fast_hot.
      - Serious
-     - Open. Take both replica levels from the real anode levels, and fix A2 with it.
+     - Open. A2 is fixed, and the trim targets centre the drift that remains (design notes,
+       item 35). A fix must sample ANODE and DUMMY at the bit rate and take their larger and
+       smaller level, because either node's average under data is the middle level. Such a
+       sampler loads ANODE, and its accuracy is bounded by the dummy's tracking of the VCSEL,
+       which misses its own row (0.111 V at slow_cold).
      - ``mod_trimmed``, ``low_trimmed`` (met in run R4, 5.88 to 6.11 mA and 1.44 to 1.62 mA)
    * - A2
      - The NMOS mirror's input drain sits at about 1.25 V and its output at 0.81 to 1.00 V,
