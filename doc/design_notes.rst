@@ -360,3 +360,26 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     1.5 mA. Ten samples a corner then read 5.90 to 6.12 mA and 1.37 to 1.60 mA over the five
     corners (scratch runs, `signoff sim ... trim -j 3`, extracted core). The low state's
     margin is set by the BIAS step of 0.14 mA, which leaves up to 0.07 mA either way.
+
+36. CI CPU time against the half aimed at
+    Run R7 (commit b093279) took 54.0 CPU minutes and the CI of commit a5274a6, run beside it
+    from its own clean clone, 75.0, so CI takes 72% of that commit's CPU time. The trim's
+    ngspice runs took 21 of R7's minutes, and most of a sample's time is DC points that do
+    not converge from the last solution and are solved cold through gmin stepping, nine a
+    sample at slow_hot at about 1.5 CPU s each against 0.2 s for a point that converges.
+    These were tried on one slow_hot sample with no mismatch (scratch, extracted core), and
+    none removed the cold points:
+
+    ========================================== =========== ===========
+    Change                                     Cold points CPU s
+    ========================================== =========== ===========
+    as built                                   9           20.3
+    states reached through half steps          15          37.3
+    high state straight to low, no balance     9           18.6
+    KLU in place of Sparse                     9           19.3
+    npn13G2 self-heating off (selft=0)         9           18.6
+    noopiter                                   9           18.9
+    noopiter and 20 iterations a point         9           18.3
+    ========================================== =========== ===========
+
+    The cause of the cold points is not found, so the half stays open in signoff/pending.
