@@ -382,4 +382,6 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     noopiter and 20 iterations a point         9           18.3
     ========================================== =========== ===========
 
-    The cause of the cold points is not found, so the half stays open in signoff/pending.
+    The selft=0 run used a copy of the kit's npn13G2 cards and gave the same currents to six
+    digits, so it is not confirmed that the change took. The cause of the cold points is not
+    found, so the half stays open in signoff/pending.
