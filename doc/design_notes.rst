@@ -334,14 +334,15 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     benches live with the cold points and make fewer of them (items 33 and 34).
 
 33. Trim search
-    The successive approximation took eight measurements a part and three BIAS code steps,
-    each solved cold (item 32), about 29 CPU s a sample at typ. Fix: a secant search from the
-    first measurement, which brackets the target in four measurements with one BIAS step, and
-    halves the bracket after three codes so that a curved DAC still ends. At the trim
-    conditions (the typ corner) the trim tester also takes the corner's two measurements. One
-    sample with no mismatch then took 7.7 CPU s at typ against 32.4 s, and 23.9 s at
-    slow_hot (scratch runs of `signoff sim ... trim --samples 0`, extracted core), with the
-    same codes and figures.
+    The successive approximation takes eight measurements a part and three BIAS code steps,
+    each solved cold (item 32), about 29 CPU s a sample at typ. A secant search from the first
+    measurement bracketed the target in four measurements with one BIAS step (7.7 CPU s at
+    typ, 23.9 s at slow_hot, scratch runs of `signoff sim ... trim --samples 0`, extracted
+    core, same codes and figures), and run R7 was made with it. It was withdrawn, because the
+    specification asks for a binary search of both codes, and the trim is again the
+    successive approximation. What stays is that at the trim conditions (the typ corner) the
+    trim tester also takes the corner's two measurements, which saves one ngspice process and
+    its cold points a sample there.
 
 34. Planted DAC slip and the BIAS sweep
     The fault of the MOD3 weight reruns its row at every corner, and the dac bench it reran
@@ -362,8 +363,9 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     margin is set by the BIAS step of 0.14 mA, which leaves up to 0.07 mA either way.
 
 36. CI CPU time against the half aimed at
-    Run R7 (commit b093279) took 54.0 CPU minutes and the CI of commit a5274a6, run beside it
-    from its own clean clone, 75.0, so CI takes 72% of that commit's CPU time. The trim's
+    Run R7 (commit b093279, with the secant trim of item 33) took 54.0 CPU minutes and the CI
+    of commit a5274a6, run beside it from its own clean clone, 75.0, so CI took 72% of that
+    commit's CPU time. The binary search costs more again (README). The trim's
     ngspice runs took 21 of R7's minutes, and most of a sample's time is DC points that do
     not converge from the last solution and are solved cold through gmin stepping, nine a
     sample at slow_hot at about 1.5 CPU s each against 0.2 s for a point that converges.

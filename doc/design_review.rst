@@ -179,8 +179,9 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
        scratch and their fault rerun.
      - Minor
      - The DAC benches solve the code sweep as one continuation, the trim keeps one ngspice
-       process for each set of conditions and brackets its targets with a secant search, and
-       the DAC fault reruns the MOD sweep alone (design notes, items 25, 33 and 34).
+       process for each set of conditions and measures a corner at the trim conditions on its
+       own tester, and the DAC fault reruns the MOD sweep alone (design notes, items 25, 33
+       and 34). CI still takes more than half of the earlier commit's CPU time (item 36).
      - The CPU time of CI, measured side by side with the previous commit (README)
 
 Review of the anode replica

@@ -98,7 +98,8 @@ class FixedAnswer(TableCase):
 
     def test_search_order(self):
         self.trim("mod_upper_bias_lower")
-        self.assertEqual(self.tester.asked, [(16, 8), (19, 8), (18, 8), (19, 7)])
+        self.assertEqual(self.tester.asked[:5], [(16, 8), (24, 8), (20, 8), (18, 8), (19, 8)])
+        self.assertEqual(self.tester.asked[5:], [(19, 4), (19, 6), (19, 7)])
 
     def test_input_within_tolerance(self):
         result = self.trim("input_edge")
@@ -123,9 +124,9 @@ class FixedAnswer(TableCase):
 
 
 class Search(unittest.TestCase):
-    """The secant search against the nearest code found by measuring every code."""
+    """The binary search against the nearest code found by measuring every code."""
 
-    def search(self, values, target, start, step_ma=0.1):
+    def search(self, values, target):
         asked = []
 
         def value(code):
@@ -133,42 +134,35 @@ class Search(unittest.TestCase):
             return values[code]
 
         bits = len(values).bit_length() - 1
-        chosen = procedure.Trim(None).search("MOD", bits, value, target, [], start, step_ma)
+        chosen = procedure.Trim(None).search("MOD", bits, value, target, [])
         nearest = min(range(len(values)), key=lambda code: (abs(values[code] - target), code))
         self.assertEqual(values[chosen], values[nearest], f"target {target}")
+        self.assertLessEqual(len(asked), bits + 1, f"target {target} took {asked}")
         return asked
 
     def test_linear_dac_every_target(self):
         values = [4.6 + 0.095 * code for code in range(32)]
         for target in (4.0, 4.6, 4.65, 5.0, 5.3525, 6.0, 7.1, 7.545, 8.0):
-            asked = self.search(values, target, 16)
-            self.assertLessEqual(len(asked), 5, f"target {target} took {asked}")
-
-    def test_wrong_nominal_step(self):
-        values = [4.6 + 0.095 * code for code in range(32)]
-        for step_ma in (0.02, 0.5):
-            asked = self.search(values, 6.0, 16, step_ma)
-            self.assertLessEqual(len(asked), 9, f"step {step_ma} took {asked}")
+            self.search(values, target)
 
     def test_curved_dac(self):
         values = [2.0 + 6.0 * (code / 31) ** 3 for code in range(32)]
         for target in (2.01, 3.0, 6.0, 7.9):
-            asked = self.search(values, target, 16)
-            self.assertLessEqual(len(asked), 10, f"target {target} took {asked}")
+            self.search(values, target)
 
     def test_step_in_the_dac(self):
         values = [0.0] * 31 + [10.0]
-        self.search(values, 6.0, 16)
-        self.search(values, 4.0, 16)
+        self.search(values, 6.0)
+        self.search(values, 4.0)
 
-    def test_bias_from_its_nominal_code(self):
+    def test_bias_order(self):
         values = [0.4 + 0.14 * code for code in range(16)]
-        self.assertEqual(self.search(values, 1.5, 8, 0.14), [8, 7])
+        self.assertEqual(self.search(values, 1.5), [8, 4, 6, 7])
 
 
 class BackwardsDac(TableCase):
     def test_mod(self):
-        self.refused("mod_backwards", "MOD 16 gives 6.050 mA, less than the 6.150 mA of MOD 15", "must rise")
+        self.refused("mod_backwards", "MOD 1 gives 7.550 mA, less than the 7.650 mA of MOD 0", "must rise")
 
     def test_bias(self):
         self.refused("bias_backwards", "BIAS", "must rise")

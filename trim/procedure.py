@@ -1,7 +1,6 @@
 # Production trim of MOD and BIAS
 
 import dataclasses
-import math
 
 from . import measurement
 
@@ -26,45 +25,9 @@ TRIM_SUPPLY_V = 3.3
 # A DC solution repeats to far better than this, so a larger fall is the DAC's
 FALL_TOLERANCE_MA = 0.01
 
-# Design steps of the two DACs, which seed the secant search; a wrong value costs only measurements
-MOD_STEP_MA = 0.1
-BIAS_STEP_MA = 0.14
-SECANT_STEPS = 3
-SEARCH_LIMIT = 12
-
 
 class TrimError(Exception):
     pass
-
-
-def refuse_fall(name, visited):
-    """Refuse a DAC that runs backwards or folds back between any two measured codes."""
-    codes = sorted(visited)
-    for lower, upper in zip(codes, codes[1:]):
-        if visited[upper] < visited[lower] - FALL_TOLERANCE_MA:
-            raise TrimError(f"{name} {upper} gives {visited[upper]:.3f} mA, less than the "
-                            f"{visited[lower]:.3f} mA of {name} {lower}; the {name} DAC must rise with its code")
-
-
-def next_code(visited, target, lower, upper, step_ma):
-    """The next code to measure, strictly between the bracket's ends lower and upper."""
-    # Take the slope across the bracket, or between the two codes nearest the target, or the nominal step
-    nearest = sorted(visited, key=lambda code: (abs(visited[code] - target), code))
-    if lower in visited and upper in visited:
-        pair = (lower, upper)
-    elif len(nearest) > 1:
-        pair = tuple(sorted(nearest[:2]))
-    else:
-        pair = None
-    slope = step_ma
-    if pair and visited[pair[1]] - visited[pair[0]] > FALL_TOLERANCE_MA:
-        slope = (visited[pair[1]] - visited[pair[0]]) / (pair[1] - pair[0])
-
-    # Aim past the crossing from the nearest code, so that one step can close the bracket
-    origin = nearest[0]
-    crossing = origin + (target - visited[origin]) / slope
-    code = math.floor(crossing) if visited[origin] > target else math.floor(crossing) + 1
-    return min(max(code, lower + 1), upper - 1)
 
 
 @dataclasses.dataclass
@@ -127,45 +90,45 @@ class Trim:
             self.readings[mod, bias] = reading
         return self.readings[mod, bias]
 
-    def search(self, name, bits, value, target, notes, start, step_ma):
+    def search(self, name, bits, value, target, notes):
         """Return the code whose value is nearest the target, for a value that rises with the code."""
-        last = (1 << bits) - 1
         visited = {}
 
         def measured(code):
             if code not in visited:
                 visited[code] = value(code)
-                refuse_fall(name, visited)
             return visited[code]
 
-        # Step along the secant until two adjacent codes bracket the target, or an end code is passed
-        measured(start)
-        for _ in range(SEARCH_LIMIT):
-            below = [code for code in visited if visited[code] <= target]
-            above = [code for code in visited if visited[code] > target]
-            lower = max(below) if below else -1
-            upper = min(above) if above else last + 1
-            if upper - lower <= 1 or lower == last or upper == 0:
-                break
-            # Halve the bracket once the secant has had its steps, so a curved DAC still ends in a few steps
-            if len(visited) <= SECANT_STEPS:
-                measured(next_code(visited, target, lower, upper, step_ma))
-            else:
-                measured((lower + upper) // 2)
-        else:
-            raise TrimError(f"the {name} search did not bracket {target} mA in {SEARCH_LIMIT} steps")
+        # Set bits from the MSB down while the value stays at or below the target
+        code = 0
+        for bit in reversed(range(bits)):
+            trial = code | 1 << bit
+            if measured(trial) <= target:
+                code = trial
+
+        # Measure both bracketing codes
+        last = (1 << bits) - 1
+        bracket = [code] + [code + 1] * (code < last)
+        for candidate in bracket:
+            measured(candidate)
+
+        # Refuse a DAC that runs backwards or folds back
+        codes = sorted(visited)
+        for lower, upper in zip(codes, codes[1:]):
+            if visited[upper] < visited[lower] - FALL_TOLERANCE_MA:
+                raise TrimError(f"{name} {upper} gives {visited[upper]:.3f} mA, less than the "
+                                f"{visited[lower]:.3f} mA of {name} {lower}; the {name} DAC must rise with its code")
 
         # Note a target outside the DAC range
-        bracket = [code for code in (lower, upper) if 0 <= code <= last]
-        if upper == 0:
+        if code == 0 and visited[0] > target:
             notes.append(f"{name} 0 gives {visited[0]:.3f} mA, above the {target} mA target")
-        elif lower == last:
+        elif code == last and visited[last] < target:
             notes.append(f"{name} {last} gives {visited[last]:.3f} mA, below the {target} mA target")
 
         # Keep the nearer code, the lower one on a tie
         chosen = min(bracket, key=lambda candidate: (abs(visited[candidate] - target), candidate))
         self.report(f"{name} search: bracket {' and '.join(map(str, bracket))}, kept {chosen} "
-                    f"at {visited[chosen]:.4f} mA after {len(visited)} codes")
+                    f"at {visited[chosen]:.4f} mA")
         return chosen
 
     def run(self):
@@ -179,9 +142,9 @@ class Trim:
 
         # Search MOD on the difference, then BIAS on the low state
         mod = self.search("MOD", MOD_BITS, lambda code: self.measure(code, NOMINAL_BIAS).difference_ma,
-                          self.modulation_target_ma, notes, first.mod, MOD_STEP_MA)
+                          self.modulation_target_ma, notes)
         bias = self.search("BIAS", BIAS_BITS, lambda code: self.measure(mod, code).low.current_ma,
-                           self.low_target_ma, notes, NOMINAL_BIAS, BIAS_STEP_MA)
+                           self.low_target_ma, notes)
 
         final = self.measure(mod, bias)
         return TrimResult(mod_code=mod, bias_code=bias, modulation_ma=final.difference_ma,

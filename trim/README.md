@@ -6,7 +6,7 @@ The targets are not the specification's 6.0 and 1.5 mA. Over supply and temperat
 
 ## Search
 
-Each search starts from a code that has already been measured and steps along the secant of the DAC's transfer curve. The first step takes the DAC's design step (0.1 mA a MOD code, 0.14 mA a BIAS code), and every later step takes the slope between the two measured codes nearest the target. Each step aims just past the predicted crossing, so that one step usually brackets the target between two adjacent codes. After three codes the search halves the bracket instead, so a curved or broken DAC still ends within 12 steps. The nearer of the two bracketing codes is kept, and the lower code wins a tie. The first measurement is MOD 16 at BIAS 8, and a full trim usually takes four measurements.
+Each search is a successive approximation from the MSB down. A bit is kept while the measured current stays at or below the target, so the search ends on the highest code at or below the target. The code above it is then measured too, and the nearer of the two is kept. The lower code wins a tie. The first measurement is MOD 16 at BIAS 8, and a full trim takes eight to ten measurements.
 
 | Search | Codes | Measured value | Target | During the search |
 |---|---|---|---|---|
