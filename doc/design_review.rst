@@ -245,3 +245,33 @@ margin 0.28 V, and 0.12 V with the cascoded mirror of A2), its largest npn13G2 V
 about 0.25% of 6 mA, a mismatch draw turns the difference negative only at about 4.6 sigma
 (by hand), the block has no loop of its own and cannot rest at zero current, and it draws
 1.85 mA (6.1 mW).
+
+Crossed corners
+---------------
+
+The sign-off corners move every device the same way, so the driver's short benches were run at
+nine crossings of the specification's ranges (``doc/crossed_corners.rst``, run X1). The finding
+below breaks a rule of the plan, which says that the levels that must hold to tens of
+millivolts are never IREF times one resistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The bias column sets the tail node and VCAS with rppd drops fed by copies of IREF, so the
+       split of the fixed anode voltage between the cascodes and the tail units moves with the
+       resistor corner. At MOD 31 and BIAS 15 the tail units keep 0.196 V with bcs rppd and
+       slow transistors at 85 C and 3.135 V, and the cascodes 0.441 V with wcs rppd and fast
+       transistors at 0 C and 3.135 V. At MOD 31 the modulation then reads 3.4% low.
+     - Minor
+     - Open. Set the tail replica drop and the VCAS shift from a voltage that does not follow
+       the resistor corner, as resistor ratios of one. The sign-off rows and the trimmed
+       codes are not affected.
+     - ``make crossed``; ``crossed_tail_headroom`` and ``crossed_cascode_headroom`` in
+       ``signoff/pending``
