@@ -61,3 +61,30 @@ doc/tail_dac_layout.png: build/gds/tail_dac.gds layout/snapshot.py
 .PHONY: crossed
 crossed:
 	tclsh crossed/run.tcl build/crossed/run
+
+# datasheet plots from a sign-off run folder
+# plot_eye.tcl writes its folded record beside the record it reads, so the 32 Gb/s eye is drawn from a copy.
+FIGURES_RUN ?= build/signoff/roamod
+FIGURES_RUN_NAME ?= $(FIGURES_RUN)
+FIGURES_AC_RUN ?= $(FIGURES_RUN)
+FIGURES_AC_RUN_NAME ?= $(FIGURES_RUN_NAME)
+FIGURES_WORK ?= build/plots
+EYE32_RUN := $(FIGURES_RUN)/spec/eye/typ_gbps_32
+
+.PHONY: figures
+figures:
+	tclsh scripts/plot_ac.tcl $(FIGURES_AC_RUN) doc/ac_response.png "$(FIGURES_AC_RUN_NAME)"
+	tclsh scripts/plot_dac.tcl $(FIGURES_RUN) mod doc/mod_dac.png "$(FIGURES_RUN_NAME)"
+	tclsh scripts/plot_dac.tcl $(FIGURES_RUN) bias doc/bias_dac.png "$(FIGURES_RUN_NAME)"
+	tclsh scripts/plot_trim.tcl $(FIGURES_RUN) doc/trim_samples.png "$(FIGURES_RUN_NAME)"
+	rm -rf $(FIGURES_WORK)/eye32 && mkdir -p $(FIGURES_WORK)/eye32
+	cp $(EYE32_RUN)/eye.par $(EYE32_RUN)/eye.dat $(FIGURES_WORK)/eye32/
+	tclsh scripts/plot_eye.tcl $(FIGURES_WORK)/eye32 doc/eye32_typ.png \
+	    "roamod 32 Gb/s PRBS7 eye, typ (extracted core), run $(FIGURES_RUN_NAME)"
+
+# eye crossing after trim over the crossing row's samples, outside CI
+CROSSING_OUT ?= build/datasheet/crossing_trimmed
+
+.PHONY: crossing_trimmed
+crossing_trimmed:
+	$(SIGNOFF) sim datasheet/roamod.toml eye_trimmed --corner typ -j 2 --out $(CROSSING_OUT)

@@ -19,6 +19,11 @@ meas ac bandwidth when gain=edge fall=last
 let bandwidth_ghz = bandwidth/1e9
 let peaking_db = 20*log10(vecmax(gain)/gain_low)
 print bandwidth_ghz peaking_db
+
+* curve for the plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain
 .endc
 
 .end

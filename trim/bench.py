@@ -43,7 +43,8 @@ def header_conditions(path):
     return found["temperature"], found["supply"]
 
 
-def run(arguments):
+def corner_settings(arguments):
+    """Return the run folder, header, netlist, supply and temperature, with the header held to the corner."""
     folder = setting(arguments.folder, "SIGNOFF_DIR", "--folder")
     header = setting(arguments.header, "SIGNOFF_HEADER", "--header")
     netlist = setting(arguments.netlist, "SIGNOFF_NETLIST", "--netlist")
@@ -52,11 +53,24 @@ def run(arguments):
         temperature_c = float(setting(arguments.temp, "SIGNOFF_TEMP", "--temp"))
     except ValueError as error:
         raise TesterError(f"the corner's supply or temperature is not a number ({error})") from None
+
     # Hold the corner to what its header simulates
     header_temperature_c, header_supply_v = header_conditions(header)
     if abs(header_temperature_c - temperature_c) > 1e-6 or abs(header_supply_v - supply_v) > 1e-6:
         raise TesterError(f"the header runs at {header_temperature_c:g} C and {header_supply_v:g} V, "
                           f"not the corner's {temperature_c:g} C and {supply_v:g} V")
+    return folder, header, netlist, supply_v, temperature_c
+
+
+def report_trim(result, report=progress):
+    for note in result.notes:
+        report(f"note: {note}")
+    report(f"trimmed to MOD {result.mod_code} BIAS {result.bias_code} after {result.measurements} "
+           f"measurements: modulation {result.modulation_ma:.4f} mA, low {result.low_ma:.4f} mA")
+
+
+def run(arguments):
+    folder, header, netlist, supply_v, temperature_c = corner_settings(arguments)
     common = {"folder": folder, "header": header, "netlist": netlist, "root": arguments.root,
               "driver": arguments.driver, "report": progress}
 
@@ -68,10 +82,7 @@ def run(arguments):
                        override=True, label="trim", **common) as trim_tester:
         trim = procedure.Trim(trim_tester, report=progress)
         result = trim.run()
-        for note in result.notes:
-            progress(f"note: {note}")
-        progress(f"trimmed to MOD {result.mod_code} BIAS {result.bias_code} after {result.measurements} "
-                 f"measurements: modulation {result.modulation_ma:.4f} mA, low {result.low_ma:.4f} mA")
+        report_trim(result)
 
         # Measure a corner at the trim conditions on the trim tester, whose DC points are the same
         if at_trim:
@@ -96,33 +107,40 @@ def run(arguments):
     print(f"low_trimmed_ma = {trimmed.low.current_ma:.6g}", flush=True)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m trim.bench",
-                                     description="Trim the driver at 3.3 V and 27 C, then measure it at one corner.")
+def corner_parser(prog, description):
+    """A command line with the corner's options, which fall back to the signoff variables."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--header", help="models, .temp and .param vdd of the corner (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", help="the leaf blocks (default $SIGNOFF_NETLIST)")
     parser.add_argument("--folder", help="where decks, logs and measurements go (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", help="the corner's supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--temp", help="the corner's temperature in C (default $SIGNOFF_TEMP)")
     parser.add_argument("--root", default=".", help="the project root (default: the current folder)")
-    parser.add_argument("--driver", help="the top-level netlist (default ip/vcsel_driver.sp under the root)")
-    arguments = parser.parse_args(argv)
+    return parser
 
+
+def run_timed(run, arguments, errors, report=progress):
+    """Run, report the CPU time of the simulators, and return the exit code with the reason given last."""
     start = os.times()
     failure = None
     try:
         run(arguments)
-    except (TesterError, procedure.TrimError, measurement.MeasurementError) as error:
+    except errors as error:
         failure = error
     used = os.times()
     cpu = used.children_user + used.children_system - start.children_user - start.children_system
-    progress(f"ngspice used {cpu:.1f} s of CPU time")
-
-    # Give the reason last, where a log summary looks for it
+    report(f"ngspice used {cpu:.1f} s of CPU time")
     if failure:
-        progress(f"failed: {failure}")
+        report(f"failed: {failure}")
         return 1
     return 0
+
+
+def main(argv=None):
+    parser = corner_parser("python3 -m trim.bench", "Trim the driver at 3.3 V and 27 C, then measure it at one corner.")
+    parser.add_argument("--driver", help="the top-level netlist (default ip/vcsel_driver.sp under the root)")
+    arguments = parser.parse_args(argv)
+    return run_timed(run, arguments, (TesterError, procedure.TrimError, measurement.MeasurementError))
 
 
 if __name__ == "__main__":
