@@ -88,3 +88,10 @@ CROSSING_OUT ?= build/datasheet/crossing_trimmed
 .PHONY: crossing_trimmed
 crossing_trimmed:
 	$(SIGNOFF) sim datasheet/roamod.toml eye_trimmed --corner typ -j 2 --out $(CROSSING_OUT)
+
+# PRBS15 eyes of the Verilog-A model at every corner and at 25 and 32 Gb/s, outside CI
+.PHONY: model_eyes
+model_eyes:
+	mkdir -p build/model_eyes
+	tclsh scripts/prbs.tcl -order 15 build/model_eyes/prbs15.inc
+	python3 -m model.eyes build/model_eyes

@@ -55,12 +55,18 @@ proc eye::readParameters {path} {
     if {!($tlead >= 0)} {
         fail "tlead must not be negative, not $tlead"
     }
-    if {$bits != 127} {
-        fail "bits must be 127, the PRBS7 period, not $bits"
+    if {$bits != 127 && $bits != 32767} {
+        fail "bits must be 127 or 32767, the PRBS7 or PRBS15 period, not $bits"
     }
-    if {$preamble != round($preamble) || $preamble < 8 || $preamble > 127} {
-        fail "preamble must be a whole number of bits from 8 to 127, not $preamble"
+    if {$preamble != round($preamble) || $preamble < 8 || $preamble > $bits} {
+        fail "preamble must be a whole number of bits from 8 to $bits, not $preamble"
     }
+    if {![dict exists $parameters transistors]} {
+        dict set parameters transistors 1
+    } elseif {[dict get $parameters transistors] ni {0 1}} {
+        fail "transistors must be 1 for a transistor record or 0 for a model record, not [dict get $parameters transistors]"
+    }
+    dict set parameters bits [expr {int($bits)}]
     dict set parameters preamble [expr {int([dict get $parameters preamble])}]
     dict set parameters ui [expr {1e-9 / [dict get $parameters gbps]}]
     return $parameters
@@ -294,27 +300,28 @@ proc eye::findDelay {record parameters bits} {
     set recordEnd [lindex $times end]
 
     # sample the nominal window and its mid level
-    set count [expr {127 * $samplesPerUi + 1}]
+    set period [llength $bits]
+    set count [expr {$period * $samplesPerUi + 1}]
     set nominal [resample $times [dict get $record current] $start $step $count]
     set mid [expr {[::tcl::mathop::+ {*}$nominal] / double($count)}]
     set found [crossings $nominal $mid]
     set crossingCount [expr {[llength $found] / 2}]
     if {$crossingCount < 16} {
-        fail [format "no eye found: the VCSEL current crosses its mid level of %.4g mA only %d times in 127 bits" \
-            [expr {$mid * 1e3}] $crossingCount]
+        fail [format "no eye found: the VCSEL current crosses its mid level of %.4g mA only %d times in %d bits" \
+            [expr {$mid * 1e3}] $crossingCount $period]
     }
     set phases [lmap {position direction} $found {expr {fmod($position, $samplesPerUi)}}]
     set phase [expr {[circularMean $phases $samplesPerUi] * $step}]
 
     # score each whole-bit shift on the bit centres inside the record
-    set searchCount [expr {min(int(($recordEnd - $start) / $step) + 1, (127 + $maximumShift + 1) * $samplesPerUi)}]
+    set searchCount [expr {min(int(($recordEnd - $start) / $step) + 1, ($period + $maximumShift + 1) * $samplesPerUi)}]
     set search [resample $times [dict get $record current] $start $step $searchCount]
     set best {}
     for {set shift 0} {$shift <= $maximumShift} {incr shift} {
         set delay [expr {$phase + $shift * $ui}]
         set levels {}
         set expected {}
-        for {set k 0} {$k < 127} {incr k} {
+        for {set k 0} {$k < $period} {incr k} {
             set position [expr {($delay + ($k + 0.5) * $ui) / $step}]
             set j [expr {int($position)}]
             if {$j + 1 >= $searchCount} {
@@ -334,7 +341,7 @@ proc eye::findDelay {record parameters bits} {
         }
     }
     if {$best eq "" || [lindex $best 1] < $minimumCorrelation} {
-        fail "no eye found: no shift of 0 to $maximumShift UI makes the VCSEL current follow the PRBS7 sequence (correlation below $minimumCorrelation)"
+        fail "no eye found: no shift of 0 to $maximumShift UI makes the VCSEL current follow the PRBS sequence (correlation below $minimumCorrelation)"
     }
     lassign $best shift score delay
     progress [format "delay %.2f ps (%.3f UI): shift %d UI plus crossing phase %.3f UI" \
@@ -348,17 +355,18 @@ proc eye::findDelay {record parameters bits} {
 proc eye::settledBits {bits} {
     variable settledRun
     set settled {0 {} 1 {}}
-    for {set k 0} {$k < 127} {incr k} {
+    set period [llength $bits]
+    for {set k 0} {$k < $period} {incr k} {
         set value [lindex $bits $k]
-        if {[lindex $bits [expr {($k + 1) % 127}]] == $value} {
+        if {[lindex $bits [expr {($k + 1) % $period}]] == $value} {
             continue
         }
         set length 1
-        while {$length < 127 && [lindex $bits [expr {($k - $length + 127) % 127}]] == $value} {
+        while {$length < $period && [lindex $bits [expr {($k - $length + $period) % $period}]] == $value} {
             incr length
         }
         if {$length >= $settledRun} {
-            dict lappend settled $value [expr {($k - 1 + 127) % 127}]
+            dict lappend settled $value [expr {($k - 1 + $period) % $period}]
         }
     }
     return $settled
@@ -386,7 +394,7 @@ proc eye::meanEdge {samples bits direction} {
     set half [expr {$samplesPerUi / 2}]
     set before [expr {$direction > 0 ? 0 : 1}]
     set boundaries {}
-    for {set k 1} {$k < 127} {incr k} {
+    for {set k 1} {$k < [llength $bits]} {incr k} {
         if {[lindex $bits $k-1] == $before && [lindex $bits $k] != $before} {
             lappend boundaries $k
         }
@@ -431,7 +439,7 @@ proc eye::crossingTimes {samples bits level} {
     variable samplesPerUi
     set offsets {}
     set missing 0
-    for {set k 1} {$k < 127} {incr k} {
+    for {set k 1} {$k < [llength $bits]} {incr k} {
         set before [lindex $bits $k-1]
         set after [lindex $bits $k]
         if {$before == $after} {
@@ -465,34 +473,40 @@ proc eye::measure {directory} {
     set record [readRecord [file join $directory eye.dat]]
     set times [dict get $record time]
     set ui [dict get $parameters ui]
-    set bits [prbs::sequence]
-    progress [format "%d rows from %.4g s to %.4g s, %s Gb/s" [llength $times] \
-        [lindex $times 0] [lindex $times end] [dict get $parameters gbps]]
-    lassign [readVce [file join $directory vce.dat]] vceMax vceDevice deviceCount
-    progress [format "largest V_CE %.4f V at %s, of %d npn13G2" $vceMax $vceDevice $deviceCount]
+    set period [dict get $parameters bits]
+    set bits [prbs::sequence [expr {$period == 127 ? 7 : 15}]]
+    progress [format "%d rows from %.4g s to %.4g s, %s Gb/s, %d bits" [llength $times] \
+        [lindex $times 0] [lindex $times end] [dict get $parameters gbps] $period]
+
+    # A model record has no transistors, so no V_CE
+    set transistors [dict get $parameters transistors]
+    if {$transistors} {
+        lassign [readVce [file join $directory vce.dat]] vceMax vceDevice deviceCount
+        progress [format "largest V_CE %.4f V at %s, of %d npn13G2" $vceMax $vceDevice $deviceCount]
+    }
 
     # check the nominal window against the record
     set nominalStart [expr {[dict get $parameters tlead] + [dict get $parameters preamble] * $ui}]
-    set nominalStop [expr {$nominalStart + 127 * $ui}]
+    set nominalStop [expr {$nominalStart + $period * $ui}]
     if {$nominalStart < [lindex $times 0] || $nominalStop > [lindex $times end]} {
         fail [format "measured window %.4g s to %.4g s lies outside the record (%.4g s to %.4g s)" \
             $nominalStart $nominalStop [lindex $times 0] [lindex $times end]]
     }
     set rows [expr {[lsearch -sorted -real -bisect $times $nominalStop] - [lsearch -sorted -real -bisect $times $nominalStart]}]
-    if {$rows < $minimumRowsPerUi * 127} {
-        fail "too few rows: $rows in the measured window, at least [expr {$minimumRowsPerUi * 127}] needed"
+    if {$rows < $minimumRowsPerUi * $period} {
+        fail "too few rows: $rows in the measured window, at least [expr {$minimumRowsPerUi * $period}] needed"
     }
 
     # align the window on the driver output
     set delay [findDelay $record $parameters $bits]
     set start [expr {$nominalStart + $delay}]
-    set stop [expr {$start + 127 * $ui}]
+    set stop [expr {$start + $period * $ui}]
     if {$stop > [lindex $times end]} {
         fail [format "measured window %.4g s to %.4g s, delayed by %.4g s, runs past the end of the record at %.4g s" \
             $start $stop $delay [lindex $times end]]
     }
     set step [expr {$ui / $samplesPerUi}]
-    set samples [resample $times [dict get $record current] $start $step [expr {127 * $samplesPerUi + 1}]]
+    set samples [resample $times [dict get $record current] $start $step [expr {$period * $samplesPerUi + 1}]]
 
     # take the levels from settled bits
     set settled [settledBits $bits]
@@ -510,7 +524,7 @@ proc eye::measure {directory} {
     for {set j 0} {$j < $samplesPerUi} {incr j} {
         set lowestOne Inf
         set highestZero -Inf
-        for {set k 0} {$k < 127} {incr k} {
+        for {set k 0} {$k < $period} {incr k} {
             set value [lindex $samples [expr {$k * $samplesPerUi + $j}]]
             if {[lindex $bits $k]} {
                 set lowestOne [expr {min($lowestOne, $value)}]
@@ -549,13 +563,15 @@ proc eye::measure {directory} {
         fail [format "supply power reads %.4g W: i_supply must be the current drawn from the supply, positive" $power]
     }
 
-    return [list \
+    set figures [list \
         vertical_pct [expr {100.0 * $opening / $amplitude}] \
         horizontal_ui $horizontal \
         crossing_pct [expr {100.0 * ($level - $zero) / $amplitude}] \
-        amplitude_ma [expr {1e3 * $amplitude}] \
-        vce_max_v $vceMax \
-        power_mw [expr {1e3 * $power}]]
+        amplitude_ma [expr {1e3 * $amplitude}]]
+    if {$transistors} {
+        lappend figures vce_max_v $vceMax
+    }
+    return [concat $figures [list power_mw [expr {1e3 * $power}]]]
 }
 
 proc eye::main {arguments} {

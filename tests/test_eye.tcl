@@ -498,5 +498,39 @@ test eye-fail-17 {empty record fails} -body {
     failsWith [runEye $directory] {holds 0 rows}
 } -result ok
 
+# model records and the PRBS15 period
+
+test eye-model-1 {a model record without vce.dat gives every figure but V_CE} -body {
+    measureCase nominal
+    set directory [mutateCase model nominal {
+        file delete [file join $directory vce.dat]
+        set channel [open [file join $directory eye.par] a]
+        puts $channel "transistors 0"
+        close $channel
+    }]
+    set figures [runEye $directory]
+    list [dict get $figures status] [dict exists $figures vce_max_v] \
+        [near $figures amplitude_ma 6.0 0.03] [near $figures vertical_pct $symmetricVertical 1.0]
+} -result {0 0 ok ok}
+
+test eye-model-2 {a transistors entry other than 0 or 1 fails} -body {
+    set directory [mutateCase modelGarbled nominal {
+        set channel [open [file join $directory eye.par] a]
+        puts $channel "transistors 2"
+        close $channel
+    }]
+    failsWith [runEye $directory] {transistors must be 1 for a transistor record or 0 for a model record, not 2}
+} -result ok
+
+test eye-bits-1 {a period other than PRBS7 or PRBS15 fails} -body {
+    set directory [mutateCase bits255 nominal {editLine [file join $directory eye.par] 3 "bits 255"}]
+    failsWith [runEye $directory] {bits must be 127 or 32767, the PRBS7 or PRBS15 period, not 255}
+} -result ok
+
+test eye-bits-2 {a PRBS15 record shorter than its period fails on its window} -body {
+    set directory [mutateCase bits32767 nominal {editLine [file join $directory eye.par] 3 "bits 32767"}]
+    failsWith [runEye $directory] {measured window .* lies outside the record}
+} -result ok
+
 file delete -force $workDir
 cleanupTests

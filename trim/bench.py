@@ -119,7 +119,7 @@ def corner_parser(prog, description):
     return parser
 
 
-def run_timed(run, arguments, errors, report=progress):
+def run_timed(run, arguments, errors, report=progress, simulators="ngspice"):
     """Run, report the CPU time of the simulators, and return the exit code with the reason given last."""
     start = os.times()
     failure = None
@@ -129,7 +129,7 @@ def run_timed(run, arguments, errors, report=progress):
         failure = error
     used = os.times()
     cpu = used.children_user + used.children_system - start.children_user - start.children_system
-    report(f"ngspice used {cpu:.1f} s of CPU time")
+    report(f"{simulators} used {cpu:.1f} s of CPU time")
     if failure:
         report(f"failed: {failure}")
         return 1

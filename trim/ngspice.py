@@ -29,6 +29,21 @@ class TesterError(Exception):
     pass
 
 
+def simulator_environment(folder, root):
+    """ngspice's environment on one thread, with a start-up file in the folder for runs outside signoff."""
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+
+    # Write a start-up file for runs outside signoff, which supplies its own
+    if "SPICE_USERINIT_DIR" not in environment:
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        if "PDK_ROOT" in environment:
+            osdi = Path(environment["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+            lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+        lines.append(f"setcs sourcepath = ( $sourcepath {root} )")
+        (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return environment
+
+
 def pin_code(prefix, bits, point):
     return " + ".join(f"{1 << bit}*(v({prefix}{bit})[{point}] gt v(vdd)[{point}]/2)" for bit in reversed(range(bits)))
 
@@ -219,17 +234,7 @@ class NgspiceTester:
         self.close()
 
     def environment(self):
-        environment = os.environ | {"OMP_NUM_THREADS": "1"}
-
-        # Write a start-up file for runs outside signoff, which supplies its own
-        if "SPICE_USERINIT_DIR" not in environment:
-            lines = ["set num_threads=1", "set ng_nomodcheck"]
-            if "PDK_ROOT" in environment:
-                osdi = Path(environment["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-                lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-            lines.append(f"setcs sourcepath = ( $sourcepath {self.root} )")
-            (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-        return environment
+        return simulator_environment(self.folder, self.root)
 
     def start(self):
         # Write the deck

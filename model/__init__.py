@@ -1,0 +1,1 @@
+# roamod Verilog-A model and its bench
