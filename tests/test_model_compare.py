@@ -2,6 +2,7 @@
 
 import math
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -18,10 +19,36 @@ START = 100e-12
 # The fast one rises with 10 ps and falls with 16 ps, the slow one rises with 12 ps and falls with 10 ps.
 FAST = {"one": 7.5e-3, "zero": 1.5e-3, "rise": 10e-12 * math.log(4)}
 SLOW = {"one": 7.5e-3, "zero": 1.6e-3, "rise": 12e-12 * math.log(4)}
+RECORDS = {"fast": dict(FAST, tau_rise=10e-12, tau_fall=16e-12, delay=20e-12),
+           "slow": dict(SLOW, tau_rise=12e-12, tau_fall=10e-12, delay=30e-12),
+           "inverted": dict(FAST, one=1.5e-3, zero=7.5e-3, tau_rise=10e-12, tau_fall=16e-12, delay=20e-12)}
+FOLDER = tempfile.TemporaryDirectory()
+STEP = 0.5e-12
+
+
+def write_record(name):
+    """A first-order response to the bench's bits, at the mid level until the first bit arrives."""
+    shape = RECORDS[name]
+    bits = pattern.piece()
+    start = START + shape["delay"]
+    level = (shape["one"] + shape["zero"]) / 2
+    rows = ["time i_vcsel i_other"]
+    for index in range(int((start + (len(bits) + 2) * UI) / STEP) + 1):
+        time = index * STEP
+        bit = int((time - start) // UI)
+        if 0 <= bit < len(bits):
+            target = shape["one"] if bits[bit] else shape["zero"]
+            tau = shape["tau_rise"] if bits[bit] else shape["tau_fall"]
+            level = target + (level - target) * math.exp(-STEP / tau)
+        rows.append(f"{time:.6e} {level:.10e} 0.0e+00")
+    path = Path(FOLDER.name) / f"model_record_{name}.dat"
+    path.write_text("\n".join(rows) + "\n")
+    return path
 
 
 def measured(name):
-    return compare.measure(compare.read_record(CASES / f"model_record_{name}.dat"), pattern.piece(), UI, START)
+    path = write_record(name) if name in RECORDS else CASES / f"model_record_{name}.dat"
+    return compare.measure(compare.read_record(path), pattern.piece(), UI, START)
 
 
 class KnownRecords(unittest.TestCase):
@@ -99,11 +126,11 @@ class BadRecords(unittest.TestCase):
 
 class Pattern(unittest.TestCase):
     def test_levels_need_settled_runs(self):
-        record = compare.read_record(CASES / "model_record_fast.dat")
+        record = compare.read_record(write_record("fast"))
         with self.assertRaisesRegex(compare.MeasurementError, "needs a run of 5 ones"):
             compare.measure(record, [1, 0] * 18, UI, START)
 
     def test_rise_needs_an_edge(self):
-        record = compare.read_record(CASES / "model_record_fast.dat")
+        record = compare.read_record(write_record("fast"))
         with self.assertRaisesRegex(compare.MeasurementError, "holds no rising edge"):
             compare.measure(record, pattern.piece()[:30], UI, START)
