@@ -95,3 +95,13 @@ model_eyes:
 	mkdir -p build/model_eyes
 	tclsh scripts/prbs.tcl -order 15 build/model_eyes/prbs15.inc
 	python3 -m model.eyes build/model_eyes
+
+# datasheet tables from the sign-off runs under build/signoff
+DATASHEET_RUN ?= $(error give DATASHEET_RUN, the name of the run that made build/signoff)
+
+.PHONY: datasheet
+datasheet:
+	python3 scripts/datasheet_table.py --run $(DATASHEET_RUN) > doc/datasheet_table.rst.new
+	python3 scripts/datasheet_table.py --run $(DATASHEET_RUN) --part trim > doc/datasheet_trim.rst.new
+	mv doc/datasheet_table.rst.new doc/datasheet_table.rst
+	mv doc/datasheet_trim.rst.new doc/datasheet_trim.rst

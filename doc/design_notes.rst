@@ -384,6 +384,58 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     noopiter and 20 iterations a point         9           18.3
     ========================================== =========== ===========
 
+    A plain DC sweep of the schematic driver at fixed conditions (typ process, 27 C, a swept
+    source that nothing depends on) also solves its first three points cold and the rest from
+    the last solution. The bias block and the preamp together do this, while either alone, the
+    bias with the tail DAC, the anode DAC or the replica, and a lone npn13G2 pair do not, and
+    itl2=200, reltol=1e-3, gmin=1e-10 and rshunt=1e9 leave it unchanged (scratch). So each
+    tester's first measurement pays two extra cold points.
+
     The selft=0 run used a copy of the kit's npn13G2 cards and gave the same currents to six
     digits, so it is not confirmed that the change took. The cause of the cold points is not
     found, so the half stays open in signoff/pending.
+
+37. Model block decks that wrote no results
+    The first stage deck read two frequencies from one ``ac lin 2`` sweep, and ngspice gave the
+    derived vectors as scalars that could not be indexed, so the deck wrote nothing. Vectors
+    made in one analysis are also gone once the next analysis changes the current plot. Fix:
+    one frequency a run, and every block deck appends its results right after the analysis
+    that makes them. The model bench fails on a missing result, an error line or a transient
+    fallback.
+
+38. A planted model fault that gave no figure
+    The first candidate tied the dummy side's anode DAC to ANODE. The anode then carried about
+    13 mA, the PMOS units left saturation, and the transistor record never crossed its mid
+    level near an edge, so the bench exited with 1, which signoff does not count as a catch.
+    Fix: the planted slip ties the dummy load to ANODE at the top level. At typ the bench then
+    read 87.9% of modulation error (model 5.91 mA, transistors 3.15 mA, patched copy, run at
+    typ only).
+
+39. Model rise 2.0 to 2.8 ps fast
+    The model's 20-80% rise is 6.7% (fast_cold) to 8.8% (slow_hot) faster than the
+    transistors' in run M1. Doubling the front end's time constant or raising its gain to the
+    1 GHz figure moved the model by under 0.03 ps, and 100 fF more pad on both moved both by
+    9.4 to 9.8 ps with the gap unchanged (typ, scratch). The stage alone matches the measured
+    g_m, R_e and C_e within 5% up to 40 GHz. The gap is taken to be the large-signal turn-off
+    of the switch and its cascode, which the specification's model does not hold. This is
+    inferred from those trials and was not isolated. No change was made.
+
+40. PRBS15 eyes refused by the eye measurement
+    scripts/eye.tcl took the 127-bit PRBS7 period only and needed a V_CE record, so every
+    model eye of ``make model_eyes`` failed its measurement. Fix: eye.par gives the period
+    (127 or 32767), the measurement takes its bits from the generator of that order, and a
+    model record says ``transistors 0`` and has no V_CE figure.
+
+41. Start-up bench traps in ngspice-45
+    ``@$source[dc]`` inside a ``foreach`` crashed ngspice, a ``.csparam`` named ``vdd`` was
+    shadowed by the node vector of the last transient, a string comparison in a control
+    ``if`` took the else branch so both states ran low, and ``reset`` drops every ``alter`` of
+    a source but keeps ``alterparam``. Fix: the braced form ``@{$source}[dc]``, the name
+    ``supply_level``, a loop over the numbers 1 and -1, and a ramp after each reset.
+
+42. Low-state current during a slow supply ramp
+    With a 10 us ramp (run ST3, outside CI) the low-state VCSEL current passes its static
+    value before the supply arrives, by up to 46% at fast_cold (2.53 against 1.73 mA), so the
+    tail side appears to lag the anode units at a low supply. The two were not probed apart.
+    It stays under the high state and the VCSEL's rollover and settles within 1% when the
+    supply arrives, so nothing was changed.

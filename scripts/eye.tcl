@@ -372,6 +372,14 @@ proc eye::settledBits {bits} {
     return $settled
 }
 
+# Return a list for a progress line, cut after twelve items
+proc eye::shortList {items} {
+    if {[llength $items] <= 12} {
+        return $items
+    }
+    return "[lrange $items 0 11] and [expr {[llength $items] - 12}] more"
+}
+
 # Average the samples over the central 20% of some bits
 proc eye::centralMean {samples indices} {
     variable samplesPerUi
@@ -514,7 +522,7 @@ proc eye::measure {directory} {
     set zero [centralMean $samples [dict get $settled 0]]
     set amplitude [expr {$one - $zero}]
     progress [format "one %.4f mA, zero %.4f mA from bits %s and %s" [expr {$one * 1e3}] [expr {$zero * 1e3}] \
-        [dict get $settled 1] [dict get $settled 0]]
+        [shortList [dict get $settled 1]] [shortList [dict get $settled 0]]]
     if {!($amplitude > 0)} {
         fail "no eye found: the one level is not above the zero level"
     }

@@ -1,0 +1,470 @@
+roamod datasheet
+================
+
+roamod is a one-lane 25 Gb/s NRZ VCSEL driver hard macro for IHP SG13G2. It drives a
+common-cathode VCSEL from one 3.3 V supply and a 100 uA reference current. An hv PMOS DAC
+sources the high-state current into the anode, and an npn13G2 current switch with R_e parallel
+C_e emitter degeneration shunts the modulation current away from it. The degeneration's zero
+sits near the anode pole, so the bandwidth grows by about (1 + g_m R_e/2) with no inductor.
+Both currents are set by static code pins and trimmed once in production. The output stage and
+the tail DAC are drawn from the kit's PCells.
+
+The macro holds no logic. Its codes are pins, driven by the host chip, so the specification's
+logic checks (a self-checking bench, a reset test, the OpenROAD flow and a planted logic fault)
+do not apply to it.
+
+Block diagram
+-------------
+
+::
+
+   INP/INN ─► input_buffer ─► preamp ─► output_stage ─┬─ shunt side ─► ANODE ─► pad ─► VCSEL
+              50 ohm to VTERM  pair, 5 ohm   pair, Re‖Ce │            anode_dac (BIAS3..0)
+              emitter followers 50/62 ohm    CB cascodes └─ dummy side ─► dummy_load + anode_dac
+                                                ▲
+                                  tail_dac (MOD4..0)
+   IREF ─► bias ─► VB (tail reference, helper loop), PG (PMOS reference), VRAIL, VCAS, VTERM
+   PG, VB ─► anode_replica ─► TAIL (nine times the loss of six anode units between the two levels)
+
+The input buffer terminates each input in 50 ohm to VTERM and shifts the data down by one
+V_BE. The preamplifier is a resistively loaded npn13G2 pair that delivers about 0.8 V
+peak-to-peak differential to the switch bases. The switch pair steers the tail current either
+from the anode (low state) or from the dummy load, which holds the other collector at the
+anode's level. The anode replica holds six anode units at each of the two anode levels and adds
+nine times their current difference to the tail, so the modulation current keeps its trim when
+the anode array loses current at the lower V_SD of the high state.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.135 to 3.465 V, ground
+   * - INP, INN
+     - input
+     - differential data, 50 ohm to VTERM each, AC coupled on the board; INP above INN gives
+       the high VCSEL current
+   * - ANODE
+     - output
+     - VCSEL anode, through the pad; the VCSEL cathode is grounded
+   * - IREF
+     - input
+     - 100 uA reference current sourced into the pin from VDD
+   * - MOD4 to MOD0
+     - static input
+     - modulation code, binary, CMOS levels
+   * - BIAS3 to BIAS0
+     - static input
+     - high-state current code, binary, CMOS levels
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply VDD
+     - 3.135 to 3.465 V
+     -
+   * - Junction temperature
+     - 0 to 85 C
+     -
+   * - Reference current IREF
+     - 100 uA
+     - the tail and anode currents scale with it
+   * - Data swing at the pins
+     - 300 mV differential
+     - 600 mV open-circuit through 50 ohm, 15 ps edges
+   * - Anode compliance
+     - 1.635 to 2.18 V
+     - the VCSEL's voltage from 1.35 mA to the highest BIAS code
+   * - Code pins
+     - static
+     - change BIAS only while the link is idle (see below)
+
+Codes
+-----
+
+The nominal codes are MOD 15 and BIAS 8. The MOD code sets the tail current through a 5-bit
+binary npn13G2 mirror, and the BIAS code sets the high-state current through a 4-bit binary hv
+PMOS mirror. In run R7 at typ, extracted core, the modulation current runs from 4.45 mA at MOD 0
+to 7.38 mA at MOD 31 in steps of about 0.095 mA, and the high-state current from 6.50 mA at BIAS
+0 to 8.53 mA at BIAS 15 in steps of about 0.135 mA. The low-state current is the high-state
+current less the modulation current.
+
+When a BIAS pin passes through its switching threshold, its gate line's pass switch and pull-up
+conduct together for a moment and disturb the PMOS reference, so the anode current dips by up to
+20% during the change (design notes, item 32). With static pins this has no effect.
+
+Production trim
+---------------
+
+A part is trimmed once, at 3.3 V and 27 C, as a tester would: the data input is held static by
+forced currents and the DC VCSEL current is measured in both states. MOD is binary-searched on
+the difference of the two states, then BIAS on the low state at the trimmed MOD, and each search
+keeps the nearer of the two codes that bracket its target. The targets are 6.02 and 1.455 mA,
+which centre the drift over supply and temperature (-1.7 to +1.0% in modulation, 0 to +0.09 mA
+in the low state) on the specification's 6.0 and 1.5 mA. The procedure and its refusal rules
+are in ``trim/README.md``.
+
+Test fixture
+------------
+
+Every figure below was taken in the same fixture (``benches/fixture.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - Model
+   * - VCSEL
+     - ANODE to a 150 fF pad capacitor, then 62 ohm to the junction, a diode (N = 2, IS =
+       1.29e-16 A, held at 27 C) with 100 fF. It gives 2.0 V at 6 mA, 1.65 V at 1.5 mA and
+       2.11 V at 7.5 mA at every temperature.
+   * - Data, eye and AC benches
+     - two sources, each through 50 ohm and 100 nF, PRBS7 from x^7 + x^6 + 1 with 15 ps edges
+   * - Data, trim and DC benches
+     - 1.5 mA forced into one pin and out of the other, 150 mV at the pins
+   * - Reference
+     - 100 uA ideal source from VDD into IREF
+   * - Codes
+     - DC levels of 0 V or VDD through 1 kohm
+
+Views
+-----
+
+Each figure names its view. "Extracted core" is the whole driver with the output stage and the
+tail DAC simulated from their extracted layouts (capacitance only) and every other block from
+its schematic with estimated wire loads. "Extracted" is a drawn block alone from its extracted
+layout. "Model" is the Verilog-A model of ``model/``. The sign-off corners are typ (tt, 3.3 V,
+27 C), slow_cold and slow_hot (ss MOS, worst-case passives and npn13G2, 3.135 V, 0 and 85 C), and
+fast_cold and fast_hot (ff, best-case, 3.465 V, 0 and 85 C).
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the figures of a whole sign-off run. Min and max are over every
+corner and mismatch sample that the row names, with the place that gave them, and typ is the
+typ corner without mismatch.
+
+.. include:: datasheet_table.rst
+
+Before and after trim
+---------------------
+
+Each part is trimmed at 3.3 V and 27 C with its corner's process models and its own mismatch
+draw, and its codes are then held at the corner's supply and temperature. The modulation before
+trim is taken at the nominal codes. The table is generated from the same run as the electrical
+characteristics.
+
+.. include:: datasheet_trim.rst
+
+The eye crossing is specified untrimmed over mismatch. The same eight mismatch samples at typ
+were also trimmed and run through the 25 Gb/s eye at their trimmed codes, outside CI (``make
+crossing_trimmed``, run T1, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 17 17 17 17
+
+   * - Sample
+     - Codes after trim
+     - Crossing before (R7)
+     - Crossing after (T1)
+     - Vertical after
+     - Amplitude after
+   * - 1
+     - MOD 14, BIAS 5
+     - 53.81%
+     - 53.48%
+     - 67.13%
+     - 5.917 mA
+   * - 2
+     - MOD 15, BIAS 6
+     - 49.96%
+     - 49.58%
+     - 68.68%
+     - 5.904 mA
+   * - 3
+     - MOD 14, BIAS 5
+     - 51.18%
+     - 50.82%
+     - 68.94%
+     - 5.962 mA
+   * - 4
+     - MOD 18, BIAS 8
+     - 51.56%
+     - 50.92%
+     - 66.83%
+     - 5.949 mA
+   * - 5
+     - MOD 15, BIAS 6
+     - 52.48%
+     - 52.09%
+     - 67.99%
+     - 5.943 mA
+   * - 6
+     - MOD 18, BIAS 8
+     - 49.71%
+     - 49.14%
+     - 69.58%
+     - 5.864 mA
+   * - 7
+     - MOD 14, BIAS 5
+     - 49.93%
+     - 49.56%
+     - 69.12%
+     - 5.956 mA
+   * - 8
+     - MOD 17, BIAS 8
+     - 52.91%
+     - 52.40%
+     - 66.92%
+     - 5.910 mA
+
+The trim lowers every crossing by 0.33 to 0.65 points and keeps the spread at about 4.3 points,
+so the crossing after trim reads 49.1 to 53.5% against the 45 to 55% window. Sample 1 rerun at
+the nominal codes gave R7's crossing to every printed digit, so the two columns are the same parts.
+
+Start-up
+--------
+
+The driver holds no self-biased block. Its bias loops are fed by IREF, so it starts whenever
+the supply and the reference are present. The supply-ramp testbench shows this at every
+corner. It ramps VDD and the code pins together from 0 V to the corner's supply in 1 us, with
+the 100 uA reference from VDD into IREF and the nominal codes (MOD 15, BIAS 8) through their
+1 kohm. The data is held static in each state by the tester's forced currents. After a 1 us
+hold, the VCSEL and supply currents over the last 0.5 us are compared with the same state's DC
+operating point, whose log is checked so that a point that fell back to a transient one fails
+the testbench. The testbench also fails when the supply does not start from 0 V, does not
+reach the corner's level, or when the record ends early.
+
+The table gives the figures of run ST1, the CI testbench at each corner, on the extracted core
+(output stage and tail DAC from their extracted layouts, capacitance only, the other blocks
+from their schematics with estimated wire loads). The settling times are measured from the
+moment the supply reaches its final level, and read 0 when the current is already within 1%
+then. The last column is run ST2, the same testbench with a 10 ns ramp, outside CI. The
+currents are untrimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCSEL high
+     - VCSEL low
+     - Supply (high, low)
+     - Settled error
+     - Within 1%, 1 us ramp
+     - Within 1%, 10 ns ramp
+   * - typ
+     - 7.592 mA
+     - 1.677 mA
+     - 36.87, 36.87 mA
+     - 0.0003%
+     - 0 ns
+     - 69 ns
+   * - slow_cold
+     - 7.649 mA
+     - 1.698 mA
+     - 37.08, 37.02 mA
+     - 0.0001%
+     - 12 ns
+     - 91 ns
+   * - slow_hot
+     - 7.512 mA
+     - 1.722 mA
+     - 36.94, 36.88 mA
+     - 0.0003%
+     - 13 ns
+     - 95 ns
+   * - fast_cold
+     - 7.676 mA
+     - 1.731 mA
+     - 36.79, 36.81 mA
+     - 0.0001%
+     - 0 ns
+     - 55 ns
+   * - fast_hot
+     - 7.675 mA
+     - 1.784 mA
+     - 37.08, 37.10 mA
+     - 0.0001%
+     - 0 ns
+     - 57 ns
+
+The settled error is the worst of both currents in both states, and its limit is 0.1%
+(project row ``startup``). The limit is ten times the simulator's relative tolerance and
+under the 0.27% of the supply current that one 100 uA unit draws, so a unit or a loop that the
+ramp left off its DC state would fail it. The typ supply current agrees with the 121.6 mW of
+run R7 (36.87 mA at 3.3 V).
+
+A 10 us ramp (run ST3, outside CI, all five corners) starts the driver as well. Every current
+is within 1% of its static value when the supply arrives, and the settled error is at most
+0.0003%. During such a slow ramp the low-state VCSEL current passes above its static value
+before the supply arrives, by up to 46% (2.53 mA) at fast_cold, which stays far under the
+high-state current. After a 10 ns ramp the currents wait for the reference capacitors to
+charge, and no current exceeds its static value by more than 0.06%.
+
+Behavioural model
+-----------------
+
+The driver has a behavioural model for OpenVAF, model/vcsel_driver.va, with the pins of the
+``vcsel_driver`` subcircuit. You can put it in the transistors' place in any deck that uses
+benches/fixture.sp, and it runs a PRBS15 period in about a CPU minute (run M2 below). Use it for
+records too long for the transistor benches. Every figure that it gives is a model figure and is
+marked so.
+
+What the model holds
+~~~~~~~~~~~~~~~~~~~~
+
+The inputs are terminated by a resistor per side to an internal VTERM. A limiting stage with one
+pole stands for the input buffer and the preamplifier. The output stage applies its zero at
+1/(R_e C_e) and its pole at (1 + g_m R_e/2)/(R_e C_e) to the drive, and only then limits the shunt
+current to between zero and the tail current. The tail current follows the MOD pins and the anode
+current the BIAS pins. The anode carries the driver's own capacitance and the anode DAC's output
+conductance, and the fixture's pad and VCSEL set the edges as they do for the transistors.
+
+How its parameters are taken
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench (``python3 -m model.bench``, the ``model`` bench of signoff/roamod.toml) runs the
+blocks alone at the corner, then writes the parameters to ``parameters.txt`` in its run folder and
+compiles the model there. Nothing is kept between runs.
+
+==================  ======================================================  ============
+Parameter           Block run                                               typ, run M1
+==================  ======================================================  ============
+term_resistance     input buffer and preamp, forced ±1.5 mA per pin         49.9 ohm
+term_level          same, VTERM at a balanced input                         2.134 V
+drive_offset        same, switch-base drive at a balanced input             56.4 mV
+drive_gain          same, pins to switch bases at 10 MHz                    3.79
+drive_swing         same, fitted to the drive at both held states           0.821 V
+drive_tau           same, from the -3 dB frequency                          7.09 ps
+stage_gm            output stage at balance, 10 MHz transconductance        69.8 mS
+stage_re            same, emitter resistor drop                             66.8 ohm
+stage_ce            same, emitter admittance at 1 GHz                       0.475 pF
+tail_current        tail DAC and anode replica, MOD 15, fully steered       6.098 mA
+anode_current       anode DAC, BIAS 8, at 2.11 V                            7.595 mA
+anode_conductance   anode DAC between 1.65 and 2.11 V                       0.403 mS
+anode_capacitance   anode DAC and shunt collector at 1 GHz, plus wire load  142.1 fF
+==================  ======================================================  ============
+
+The MOD and BIAS steps are the design steps of 0.1 and 0.14 mA. The tail run includes the anode
+replica, because the model holds the anode DAC's output conductance that the replica makes up for.
+The R_e C_e zero sits at 5.0 GHz and the stage pole at 16.7 GHz at typ.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs the model and the transistor driver on bits 0 to 35 of the eye's PRBS7 period
+at 25 Gb/s in the same fixture. It compares the modulation current (settled one level less settled
+zero level) and the 20-80% rise time of the VCSEL current from three zeros into four ones. The
+specification allows 10% on each. The figures below are from run M1, ``signoff sim
+signoff/roamod.toml model --corner C --out build/model/C``, with the transistor driver in the
+extracted core view (output stage and tail DAC from their extracted layouts, capacitance only, the
+other blocks from their schematics).
+
+==========  ==========  ===========  =========  ==========  ===========  =========  ======
+Corner      Mod model   Mod trans.   Mod err.   Rise model  Rise trans.  Rise err.  CPU
+==========  ==========  ===========  =========  ==========  ===========  =========  ======
+typ         5.910 mA    5.865 mA     0.77%      28.06 ps    30.47 ps     7.92%      20.2 s
+slow_cold   5.949 mA    5.885 mA     1.10%      28.33 ps    30.86 ps     8.19%      20.3 s
+slow_hot    5.796 mA    5.716 mA     1.41%      28.59 ps    31.35 ps     8.79%      22.8 s
+fast_cold   5.941 mA    5.907 mA     0.59%      27.62 ps    29.62 ps     6.75%      22.8 s
+fast_hot    5.906 mA    5.850 mA     0.95%      27.72 ps    29.98 ps     7.54%      19.7 s
+==========  ==========  ===========  =========  ==========  ===========  =========  ======
+
+CPU is the time of ngspice and openvaf in one bench run, most of it the 36-bit transistor run.
+The model's rise is 2.0 to 2.8 ps faster than the transistors' at every corner, so a model eye
+reads slightly more open than the transistors would. Note that the margin to the 10% limit is
+1.2 points at slow_hot. No mismatch sample of the model bench was run.
+
+A planted slip outside the blocks that give the parameters, the dummy load tied to ANODE in the top
+level, made the bench read an 87.9% modulation error at typ (run on a patched copy), so the model's
+agreement reveals a fault that the block runs cannot see.
+
+Long eyes
+~~~~~~~~~
+
+MODEL_EYES_TEXT
+
+Crossed corners
+---------------
+
+The driver's short benches, one eye and one trim were also run at nine crossings of supply,
+temperature and the kit's separate MOS, resistor, capacitor and npn13G2 corners, outside CI
+(``make crossed``, run X1, ``doc/crossed_corners.rst``). The eye, bandwidth, DNL, loop margin
+and trim figures held at every crossing where they ran. The tail units' V_CE fell to 0.196 V
+and the cascodes' to 0.441 V at MOD 31 and BIAS 15 at three crossings that pair fast resistors
+with slow transistors or the reverse, because the bias column's levels are IREF times rppd.
+
+Known limitations
+-----------------
+
+- The dummy load tracks the anode within 0.111 V at slow_cold, against a 0.1 V aim of the
+  project's own (design notes, item 28).
+- The anode replica's levels follow VB rather than the VCSEL, so part of the drift that it
+  should cancel remains, and the trim targets centre it (design review, A1).
+- At the highest codes and at crossed corners the tail and cascode headroom fall under their
+  floors (above).
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Block
+     - Area
+     - Checks
+   * - output_stage
+     - 4373 um2
+     - the kit's DRC clean, LVS match, capacitance extraction; mirror-symmetric, R_e and C_e
+       beside each switch
+   * - tail_dac
+     - 14163 um2
+     - the kit's DRC clean, LVS match, capacitance extraction; 76 units in common centroid
+       inside a ring of dummy units
+
+.. image:: output_stage_layout.png
+   :width: 45%
+
+.. image:: tail_dac_layout.png
+   :width: 45%
+
+Plots
+-----
+
+The plots are drawn by ``make figures`` from a sign-off run folder (``scripts/plot_*.tcl``), and
+each names its run in its caption.
+
+.. image:: eye_typ.png
+   :width: 80%
+
+.. image:: eye32_typ.png
+   :width: 80%
+
+.. image:: ac_response.png
+   :width: 80%
+
+.. image:: mod_dac.png
+   :width: 80%
+
+.. image:: bias_dac.png
+   :width: 80%
+
+.. image:: trim_samples.png
+   :width: 80%

@@ -10,6 +10,12 @@ array at the two anode levels adds the array's own loss between them to the tail
 modulation and low state hold after a single production trim. Both currents are trimmed
 through static code pins. The output stage and the tail DAC are drawn from the kit's PCells.
 
+The integrator's document is the datasheet, [`doc/datasheet.rst`](doc/datasheet.rst): pins,
+operating conditions, codes, the fixture, every figure of the specification with its view and
+run, the trim before and after, and the plots. The macro holds no logic, because its codes are
+pins driven by the host chip, so the specification's logic checks (a self-checking bench, a
+reset test, the OpenROAD flow and a planted logic fault) do not apply to it.
+
 ```
  INP/INN ─► input_buffer ─► preamp ─► output_stage ─┬─ shunt side ─► ANODE ─► pad ─► VCSEL
             50 ohm to VTERM  pair, 5 ohm   pair, Re‖Ce │            anode_dac (BIAS3..0)
@@ -103,8 +109,8 @@ The main job runs the 25 Gb/s PRBS7 eye at the typical corner, prints its figure
 
     make eye
 
-The project's own tests (the eye measurement, the V_CE probe generator, the PRBS generator, the
-DNL and loop-margin measurements and the trim procedure):
+The project's own tests (the measurements, generators and plots, the trim procedure, the model
+comparison and the datasheet tables):
 
     make test
 
@@ -112,13 +118,16 @@ The layouts are built with `make layout` into `build/gds/` (no GDS is committed)
 sign-off of the driver, every bench at every corner, runs with `make signoff`; the drawn blocks
 run with `signoff run signoff/output_stage.toml` and `signoff run signoff/tail_dac.toml`. After
 a change to `ip/`, `make probes` writes the eye bench's V_CE probes of every npn13G2 again.
-`make crossed` runs the short benches at the crossed corners, outside CI.
+`make crossed` runs the short benches at the crossed corners, `make model_eyes` the model's
+PRBS15 eyes at every corner, and `make crossing_trimmed` the eye crossing after trim over the
+mismatch samples, all outside CI. `make figures` draws the datasheet's plots from a sign-off run
+folder, and `make datasheet DATASHEET_RUN=NAME` writes its tables from `build/signoff`.
 CI runs `bash .ci/run`.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in
+with ngspice 45, OpenVAF (which compiles the Verilog-A model), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in
 `$PYTHON_EXE`, Magic and Netgen (which signoff runs for LVS and extraction), Tcl 8.6 with
 tcllib, Python 3.11 and gnuplot. `.ci/run` installs the Debian packages. The last line of `signoff run` is the verdict,
 and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built
@@ -130,9 +139,11 @@ yet, stand in `signoff/pending`, which CI prints.
 |---|---|
 | `ip/` | one SPICE subcircuit per block, and `vcsel_driver.sp` |
 | `benches/` | ngspice decks and the fixture |
-| `scripts/` | Tcl eye measurement, V_CE probe generator, PRBS generator and eye plot |
+| `scripts/` | Tcl measurements (eye, DNL, loop margin, start-up), generators (V_CE probes, PRBS), plots and the datasheet tables |
 | `layout/` | KLayout scripts of the drawn blocks and the layout snapshot |
 | `trim/` | the Python trim procedure and its tester |
+| `model/` | the Verilog-A model and its model bench |
+| `crossed/`, `datasheet/` | configurations run outside CI: crossed corners, the eye after trim |
 | `signoff/` | the sign-off configurations, the locked limits, the pending list |
 | `tests/` | tests, with `cases/` for the project's own inputs and `faults/` for planted faults |
 | `doc/` | design review, design notes, plots |
