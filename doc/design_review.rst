@@ -51,7 +51,8 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
        the transistors.
      - Serious
      - The model limits the shunt current after the pole and zero and drives the fixture.
-     - Not built yet (``signoff/pending``: model rows)
+     - ``model_mod``, ``model_rise`` (model bench at every corner; run M1 read 0.59 to 1.41%
+       and 6.75 to 8.79%)
    * - R6
      - A DAC bit of the wrong weight is absorbed by the trim, so no locked row turns from pass
        to fail.
@@ -111,8 +112,10 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
    * - R15
      - A slip inside a block that parameterises the model is copied into the model.
      - Minor
-     - The model's fault is a slip outside those blocks.
-     - Not built yet (``signoff/pending``)
+     - The model's fault is a slip outside those blocks: the dummy load tied to ANODE at the
+       top level, which no block run sees.
+     - Fault ``tests/faults/model_dummy_load.patch`` on ``model_mod`` (87.9% at typ on a
+       patched copy)
    * - R16
      - A drawn block's configuration might fail the lock check without a limits file of its
        own name.
