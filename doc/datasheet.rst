@@ -398,7 +398,97 @@ agreement reveals a fault that the block runs cannot see.
 Long eyes
 ~~~~~~~~~
 
-MODEL_EYES_TEXT
+``make model_eyes`` runs the model alone on one PRBS15 period (32767 bits after a 32-bit
+preamble) at 25 and 32 Gb/s at every corner, each with the parameters of that corner's block
+runs, and measures each eye with scripts/eye.tcl as the transistor eyes are measured. A record
+that fails its measurement is listed as failed in build/model_eyes/table.md. In run M3 (``make
+model_eyes``, commit 6c4712d with the PRBS15 measurement, 17.8 CPU minutes) every eye was
+measured:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 14 14 14 14 12
+
+   * - Corner
+     - Gb/s
+     - Vertical
+     - Horizontal
+     - Crossing
+     - Amplitude
+     - View
+   * - typ
+     - 25
+     - 65.88%
+     - 0.9162 UI
+     - 50.02%
+     - 5.909 mA
+     - model
+   * - typ
+     - 32
+     - 51.79%
+     - 0.8601 UI
+     - 50.25%
+     - 5.888 mA
+     - model
+   * - slow_cold
+     - 25
+     - 66.08%
+     - 0.9277 UI
+     - 50.07%
+     - 5.948 mA
+     - model
+   * - slow_cold
+     - 32
+     - 52.7%
+     - 0.884 UI
+     - 50.15%
+     - 5.927 mA
+     - model
+   * - slow_hot
+     - 25
+     - 65.74%
+     - 0.9345 UI
+     - 50.28%
+     - 5.795 mA
+     - model
+   * - slow_hot
+     - 32
+     - 52.09%
+     - 0.8903 UI
+     - 50.52%
+     - 5.774 mA
+     - model
+   * - fast_cold
+     - 25
+     - 65.71%
+     - 0.9028 UI
+     - 49.98%
+     - 5.94 mA
+     - model
+   * - fast_cold
+     - 32
+     - 51.42%
+     - 0.8408 UI
+     - 50.12%
+     - 5.92 mA
+     - model
+   * - fast_hot
+     - 25
+     - 65.69%
+     - 0.9095 UI
+     - 50.23%
+     - 5.904 mA
+     - model
+   * - fast_hot
+     - 32
+     - 50.79%
+     - 0.846 UI
+     - 50.45%
+     - 5.885 mA
+     - model
+
+These are model figures. The model rises 2 to 3 ps faster than the transistors, so its eyes read
+slightly more open, and the PRBS7 transistor eyes above are the signed-off figures.
 
 Crossed corners
 ---------------
