@@ -98,7 +98,7 @@ Codes
 
 The nominal codes are MOD 15 and BIAS 8. The MOD code sets the tail current through a 5-bit
 binary npn13G2 mirror, and the BIAS code sets the high-state current through a 4-bit binary hv
-PMOS mirror. In run R7 at typ, extracted core, the modulation current runs from 4.45 mA at MOD 0
+PMOS mirror. In run R8 at typ, extracted core, the modulation current runs from 4.45 mA at MOD 0
 to 7.38 mA at MOD 31 in steps of about 0.095 mA, and the high-state current from 6.50 mA at BIAS
 0 to 8.53 mA at BIAS 15 in steps of about 0.135 mA. The low-state current is the high-state
 current less the modulation current.
@@ -152,6 +152,46 @@ layout. "Model" is the Verilog-A model of ``model/``. The sign-off corners are t
 27 C), slow_cold and slow_hot (ss MOS, worst-case passives and npn13G2, 3.135 V, 0 and 85 C), and
 fast_cold and fast_hot (ff, best-case, 3.465 V, 0 and 85 C).
 
+Runs
+----
+
+Every figure names the run that made it. All runs are from 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Run
+     - What was run
+     - Commit
+     - Where it is used
+   * - R8
+     - ``.ci/run`` from a clean clone with an empty HOME: every configuration of ``signoff/``
+       at every corner and sample
+     - 6534a7f
+     - the tables, the codes, the plots
+   * - R7
+     - the same, before the model and start-up benches were added
+     - b093279
+     - the crossing before trim, beside R8
+   * - T1
+     - ``make crossing_trimmed``, the 8 crossing samples trimmed and run through the eye
+     - 529b89b
+     - the crossing after trim
+   * - ST1, ST2, ST3
+     - ``signoff sim signoff/roamod.toml startup`` at every corner, with a 1 us, a 10 ns and a
+       10 us supply ramp
+     - c3c1cf7
+     - start-up
+   * - M1, M3
+     - the model bench at every corner, and ``make model_eyes``
+     - 6c4712d
+     - the model
+   * - X1
+     - ``make crossed``, the short benches at nine crossed corners
+     - 94dd3bd
+     - crossed corners
+
 Electrical characteristics
 --------------------------
 
@@ -181,7 +221,7 @@ crossing_trimmed``, run T1, extracted core).
 
    * - Sample
      - Codes after trim
-     - Crossing before (R7)
+     - Crossing before (R8)
      - Crossing after (T1)
      - Vertical after
      - Amplitude after
@@ -236,7 +276,8 @@ crossing_trimmed``, run T1, extracted core).
 
 The trim lowers every crossing by 0.33 to 0.65 points and keeps the spread at about 4.3 points,
 so the crossing after trim reads 49.1 to 53.5% against the 45 to 55% window. Sample 1 rerun at
-the nominal codes gave R7's crossing to every printed digit, so the two columns are the same parts.
+the nominal codes gave the crossing of runs R7 and R8 to every printed digit, so the two columns
+are the same parts.
 
 Start-up
 --------
@@ -308,7 +349,7 @@ The settled error is the worst of both currents in both states, and its limit is
 (project row ``startup``). The limit is ten times the simulator's relative tolerance and
 under the 0.27% of the supply current that one 100 uA unit draws, so a unit or a loop that the
 ramp left off its DC state would fail it. The typ supply current agrees with the 121.6 mW of
-run R7 (36.87 mA at 3.3 V).
+run R8 (36.87 mA at 3.3 V).
 
 A 10 us ramp (run ST3, outside CI, all five corners) starts the driver as well. Every current
 is within 1% of its static value when the supply arrives, and the settled error is at most
@@ -322,7 +363,7 @@ Behavioural model
 
 The driver has a behavioural model for OpenVAF, model/vcsel_driver.va, with the pins of the
 ``vcsel_driver`` subcircuit. You can put it in the transistors' place in any deck that uses
-benches/fixture.sp, and it runs a PRBS15 period in about a CPU minute (run M2 below). Use it for
+benches/fixture.sp, and it runs a PRBS15 period in one to two CPU minutes (run M3 below). Use it for
 records too long for the transistor benches. Every figure that it gives is a model figure and is
 marked so.
 

@@ -365,7 +365,8 @@ that differ from ``signoff/roamod.toml`` as each entry says.
 36. CI CPU time against the half aimed at
     Run R7 (commit b093279, with the secant trim of item 33) took 54.0 CPU minutes and the CI
     of commit a5274a6, run beside it from its own clean clone, 75.0, so CI took 72% of that
-    commit's CPU time. The binary search costs more again (README). The trim's
+    commit's CPU time. Run R8 (commit 6534a7f, binary search again, with the model and
+    start-up benches) took 56.8 CPU minutes beside 67.2 for another a5274a6 run, 85%. The trim's
     ngspice runs took 21 of R7's minutes, and most of a sample's time is DC points that do
     not converge from the last solution and are solved cold through gmin stepping, nine a
     sample at slow_hot at about 1.5 CPU s each against 0.2 s for a point that converges.

@@ -10,7 +10,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 
 VIEWS = {"roamod": "extracted core", "output_stage": "extracted", "tail_dac": "extracted"}
 
-# configuration, row, parameter, condition, format, limit
+# configuration, row, parameter, condition, format, limit, and the view where it is not the configuration's
 ROWS = [
     ("roamod", "eye_vertical", "Vertical eye opening, 25 Gb/s PRBS7", "nominal codes", "{:.1f}", "at least 60"),
     ("roamod", "eye_horizontal", "Horizontal eye opening, 25 Gb/s", "nominal codes", "{:.3f}", "at least 0.6"),
@@ -38,13 +38,13 @@ ROWS = [
     ("roamod", "tail_headroom", "Tail unit and replica adder V_CE", "MOD 15 and 31, both states", "{:.3f}",
      "at least 0.25"),
     ("roamod", "dummy_tracking", "Dummy against anode at equal current", "MOD 15 and 31, both states", "{:.3f}",
+     "at most 0.1 (out of reach)"),
+    ("roamod", "startup", "Settled error after a 1 us supply ramp", "VCSEL and supply current", "{:.4f}",
      "at most 0.1"),
-    ("roamod", "startup", "Settling after a supply ramp from 0 V", "VCSEL and supply current", "{:.3f}",
-     "see the start-up section"),
     ("roamod", "model_mod", "Model against transistors, modulation current", "short PRBS7 record", "{:.2f}",
-     "at most 10"),
+     "at most 10", "model and extracted core"),
     ("roamod", "model_rise", "Model against transistors, 20 to 80% rise time", "short PRBS7 record", "{:.2f}",
-     "at most 10"),
+     "at most 10", "model and extracted core"),
     ("output_stage", "stage_bandwidth", "Output stage bandwidth, block alone", "switch bases to VCSEL current",
      "{:.1f}", "at least 15"),
     ("tail_dac", "tail_nominal", "Tail current at MOD 15, block alone", "", "{:.3f}", "5.1 to 7.2"),
@@ -101,7 +101,7 @@ def table(configurations, pending, run):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 26 20 9 9 9 6 14 10 6", "",
              "   * - Parameter", "     - Condition", "     - Min", "     - Typ", "     - Max", "     - Unit",
              "     - Limit", "     - View", "     - Run"]
-    for configuration, row, parameter, condition, number, limit in ROWS:
+    for configuration, row, parameter, condition, number, limit, *view in ROWS:
         entries = configurations.get(configuration, {}).get(row)
         if not entries:
             if (configuration, row) not in pending:
@@ -110,7 +110,7 @@ def table(configurations, pending, run):
         else:
             least, typical, greatest = summary(entries)
             cells = [f"{number.format(least[1])} ({least[0]})", number.format(typical[1]) if typical else "",
-                     f"{number.format(greatest[1])} ({greatest[0]})", least[2], limit, VIEWS[configuration], run]
+                     f"{number.format(greatest[1])} ({greatest[0]})", least[2], limit, (view or [VIEWS[configuration]])[0], run]
         lines += [f"   * - {parameter}", f"     - {condition}"] + [f"     - {cell}".rstrip() for cell in cells]
     return "\n".join(lines) + "\n"
 

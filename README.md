@@ -28,53 +28,41 @@ reset test, the OpenROAD flow and a planted logic fault) do not apply to it.
 
 ## Results
 
-The figures below come from run R7, the `.ci/run` from a clean clone of commit b093279 with
-an empty HOME, whose `signoff run signoff/roamod.toml` ended in SIGNOFF OPEN (every failed
-item is on the pending list) and whose drawn-block configurations ended in SIGNOFF PASS. In
-every roamod bench the output stage and the tail DAC are simulated from their extracted
-layouts (capacitance only) and the other blocks from their schematics with estimated wire
-loads; the table calls this view "extracted core". The Verilog-A model is not built yet.
+The figures below come from run R8, the `.ci/run` from a clean clone of commit 6534a7f with
+an empty HOME. Its `signoff run signoff/roamod.toml` ended in SIGNOFF OPEN (the one failed
+item, dummy tracking, is on the pending list and marked out of reach), and the drawn-block
+configurations ended in SIGNOFF PASS. In every roamod bench the output stage and the tail DAC
+are simulated from their extracted layouts (capacitance only) and the other blocks from their
+schematics with estimated wire loads, a view called "extracted core". The datasheet gives every
+row with its minimum, typical and maximum.
 
-| Figure | Value | Where | View | Run | Limit |
-|---|---|---|---|---|---|
-| 25 Gb/s vertical eye opening | 68.6% | typ | extracted core | R7 | at least 60% |
-| 25 Gb/s vertical eye opening, worst corner | 67.1% | fast_hot | extracted core | R7 | at least 60% |
-| 25 Gb/s horizontal eye opening, worst corner | 0.921 UI | fast_cold | extracted core | R7 | at least 0.6 UI |
-| Eye amplitude, worst corner | 5.65 mA | slow_hot | extracted core | R7 | 5.4 to 6.6 mA |
-| Eye crossing, 8 mismatch samples | 49.7 to 53.8% | typ | extracted core | R7 | 45 to 55% |
-| Largest V_CE of the 133 npn13G2 in the eye runs | 1.41 V | fast_hot, rail follower | extracted core | R7 | at most 1.5 V |
-| Supply power, nominal codes | 121.6 mW | typ | extracted core | R7 | at most 150 mW |
-| Small-signal bandwidth, worst corner | 17.7 GHz | slow_hot | extracted core | R7 | at least 15 GHz |
-| Modulation after trim, 10 samples a corner | 5.90 to 6.12 mA | all | extracted core | R7 | 5.82 to 6.18 mA |
-| Modulation before trim (nominal codes) | 5.58 to 6.19 mA | all | extracted core | R7 | printed only |
-| Low state after trim | 1.37 to 1.59 mA | all | extracted core | R7 | 1.35 to 1.65 mA |
-| 32 Gb/s vertical eye opening, worst corner | 51.6% | slow_hot | extracted core | R7 | at least 40% (stretch) |
-| Input return loss to 15 GHz, worst corner | -15.0 dB | slow_hot | extracted core | R7 | under -10 dB (stretch) |
-| Bias loop phase margin, worst | 85.5 deg | typ | extracted core | R7 | at least 60 deg |
-| MOD DAC worst DNL | 0.078 LSB | fast_hot | extracted core | R7 | at most 0.5 LSB |
-| BIAS DAC worst DNL | 0.028 LSB | slow_hot | extracted core | R7 | at most 0.5 LSB |
-| Output cascode V_CE, least | 0.492 V | slow_hot | extracted core | R7 | at least 0.45 V |
-| Conducting switch V_CE, least | 0.414 V | fast_cold | extracted core | R7 | at least 0.40 V |
-| Tail unit and replica adder V_CE, least | 0.266 V | slow_hot | extracted core | R7 | at least 0.25 V |
-| Dummy against anode at equal current | 0.111 V | slow_cold | extracted core | R7 | at most 0.1 V (open) |
+| Figure | Value | View | Run | Limit |
+|---|---|---|---|---|
+| 25 Gb/s vertical eye opening, worst corner | 67.1% (fast_hot), 68.6% at typ | extracted core | R8 | at least 60% |
+| 25 Gb/s horizontal eye opening, worst corner | 0.921 UI (fast_cold) | extracted core | R8 | at least 0.6 UI |
+| Small-signal bandwidth, worst corner | 17.7 GHz (slow_hot) | extracted core | R8 | at least 15 GHz |
+| Modulation after trim, 50 samples | 5.90 to 6.12 mA | extracted core | R8 | 5.82 to 6.18 mA |
+| Low state after trim, 50 samples | 1.37 to 1.59 mA | extracted core | R8 | 1.35 to 1.65 mA |
+| Eye crossing before trim, 8 samples | 49.7 to 53.8% | extracted core | R8 | 45 to 55% |
+| Largest V_CE of the 133 npn13G2 | 1.41 V (fast_hot, rail follower) | extracted core | R8 | at most 1.5 V |
+| Supply power at typ | 121.6 mW | extracted core | R8 | at most 150 mW |
+| Model against transistors, worst | 1.4% modulation, 8.8% rise (slow_hot) | model and extracted core | R8 | at most 10% |
+| Start-up settled error, worst | 0.0003% | extracted core | R8 | at most 0.1% |
+| 32 Gb/s vertical eye opening, worst | 51.6% (slow_hot) | extracted core | R8 | at least 40% (stretch) |
+| Dummy against anode, worst | 0.111 V (slow_cold) | extracted core | R8 | at most 0.1 V (out of reach) |
 
 The trim is done once at 3.3 V and 27 C, with the corner's process models and the sample's
-mismatch, and the codes are then held at the corner's supply and temperature. It aims at
-6.02 and 1.455 mA, which centre the drift over supply and temperature on the specification's
-6.0 and 1.5 mA (`trim/README.md`). The dummy tracking row stays open after three recorded
-attempts (`doc/design_notes.rst`, item 28). A review of the anode replica found three faults
-(`doc/design_review.rst`): A2 and A3 are fixed, and A1, the replica's levels following VB
-rather than the VCSEL, stays open.
-
-The driver's short benches were also run at nine crossed corners of supply, temperature and
-the kit's separate MOS, resistor, capacitor and npn13G2 corners, outside CI (`make crossed`,
-`doc/crossed_corners.rst`). Every row held there but tail and cascode headroom at the highest
-codes at three crossings and the dummy tracking row, and those stand in `signoff/pending`.
+mismatch, and the codes are then held at the corner's supply and temperature. The dummy
+tracking row stays open after three recorded attempts (`doc/design_notes.rst`, item 28). A
+review of the anode replica found three faults (`doc/design_review.rst`): A2 and A3 are fixed,
+and A1, the replica's levels following VB rather than the VCSEL, stays open. At nine crossed
+corners outside CI (`make crossed`, `doc/crossed_corners.rst`) tail and cascode headroom miss
+their floors at the highest codes, and those misses stand in `signoff/pending`.
 
 The drawn blocks are signed off on their own by `signoff/output_stage.toml` and
 `signoff/tail_dac.toml`: the kit's DRC, LVS against the schematic, the capacitance extraction,
 and one row each on the block alone at every corner, all from their extracted layouts. Both
-ended in SIGNOFF PASS in run R7, and the planted missing anode via was caught by LVS.
+ended in SIGNOFF PASS in run R8, and the planted missing anode via was caught by LVS.
 
 | Block | Area | Row on the block alone | Worst | Limit |
 |---|---|---|---|---|
@@ -83,7 +71,7 @@ ended in SIGNOFF PASS in run R7, and the planted missing anode via was caught by
 
 ![25 Gb/s eye at typ](doc/eye_typ.png)
 
-The eye is drawn by `scripts/plot_eye.tcl` from run R7's typical eye record. The layouts
+The eye is drawn by `scripts/plot_eye.tcl` from run R8's typical eye record. The layouts
 below are drawn by `layout/snapshot.py` (`make doc/output_stage_layout.png
 doc/tail_dac_layout.png`).
 
@@ -93,14 +81,15 @@ doc/tail_dac_layout.png`).
 
 ### CPU time
 
-Run R7, the whole `.ci/run` (tests, layouts, the three configurations with their eye runs at
-five corners, eight mismatch samples and three 32 Gb/s corners, 50 trim samples, the other
-benches and both planted faults), took 54.0 CPU minutes and 15 minutes 22 seconds on 8 cores,
-so about 30 minutes on 2 cores. It printed 192 passed, 0 failed. Beside it, at the same time
-and from a clean clone of its own, the CI of commit a5274a6 took 75.0 CPU minutes and 18
-minutes 12 seconds, so CI now takes 72% of that commit's CPU time, not the half that was aimed
-at (`signoff/pending`, design notes item 36). Of R7's time, the trim's ngspice runs took 21
-CPU minutes and the 16 eye runs about 16.
+Run R8, the whole `.ci/run` (tests, layouts, the three configurations with their eye runs at
+five corners, eight mismatch samples and three 32 Gb/s corners, 50 trim samples, the model and
+start-up benches at five corners, the other benches and the three planted faults), took 56.8 CPU
+minutes and 15 minutes 4 seconds on 8 cores, so about 30 minutes on 2 cores. It printed 302
+passed, 0 failed. Beside it, at the same time and from a clean clone of its own, the CI of commit
+a5274a6 took 67.2 CPU minutes and 17 minutes 12 seconds, so CI takes 85% of that commit's CPU
+time while it runs the model, start-up and drawn-block checks that commit lacked. The half that
+was aimed at is not reached (`signoff/pending`, design notes item 36). Of R8's time, the trim's
+ngspice runs took 22 CPU minutes and the 16 eye runs about 16.
 
 ## Running it
 
