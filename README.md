@@ -59,6 +59,15 @@ and A1, the replica's levels following VB rather than the VCSEL, stays open. At 
 corners outside CI (`make crossed`, `doc/crossed_corners.rst`) tail and cascode headroom miss
 their floors at the highest codes, and those misses stand in `signoff/pending`.
 
+### Release check
+
+`signoff run --release` was run on each configuration at the tree of this commit. roamod ended in
+SIGNOFF OPEN: its one failed item, dummy tracking, is unmet and recorded out of reach with three
+attempts (`doc/attempts/`), so the driver is not signed off for release. output_stage and
+tail_dac ended in SIGNOFF PASS. The first release run of roamod ended in SIGNOFF FAIL, because the
+row's out_of_reach entries were written as text rather than as the files of the attempts; that was
+mended before the second run.
+
 The drawn blocks are signed off on their own by `signoff/output_stage.toml` and
 `signoff/tail_dac.toml`: the kit's DRC, LVS against the schematic, the capacitance extraction,
 and one row each on the block alone at every corner, all from their extracted layouts. Both
