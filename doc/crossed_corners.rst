@@ -477,7 +477,9 @@ do not. The mend is to feed the column's tail replica and the VCAS shift from a 
 as 1/R of rppd, so that those drops hold over the resistor corner, and to cascode the column's
 PMOS mirror so that its current stops following the supply. By hand, the first would lift the
 tail node by about 37 mV at slow_fast_rc_hot_low, about 20 mV short of what that crossing needs,
-so the column needs more than this one change. The MOD 31 code is at the top of the trim range,
+so the column needs more than this one change. Two re-centrings of the stack, a longer tail
+replica with and without a shorter VCAS shift, moved the miss to the other end of the stack or onto
+the switch row (design notes, item 43). The MOD 31 code is at the top of the trim range,
 and the trim at slow_fast_rc_hot_low chose MOD 17.
 
 What was not run

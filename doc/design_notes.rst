@@ -440,3 +440,24 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     tail side appears to lag the anode units at a low supply. The two were not probed apart.
     It stays under the high state and the VCSEL's rollover and settles within 1% when the
     supply arrives, so nothing was changed.
+
+43. Headroom at the crossed corners
+    At MOD 31 and BIAS 15 the tail units keep 0.196 V at slow_fast_rc_hot_low and the cascodes
+    0.441 V at fast_slow_rc_cold_low (run X1, ``doc/crossed_corners.rst``), because the bias
+    column's drops are IREF times rppd and move the split of the fixed anode voltage with the
+    resistor corner. Two re-centrings of the split were tried on the dc bench at those
+    crossings and at the sign-off corners (scratch, extracted core):
+
+    ================================== ============ ============ ============= ============
+    Change                             tail at      cascode at   switch, worst  cascode,
+                                       slow_fast    fast_slow    sign-off       worst sign-off
+    ================================== ============ ============ ============= ============
+    as built                           0.196 V      0.441 V      0.414 V        0.492 V
+    tail replica 11% longer            0.227 V      0.402 V      0.414 V        0.455 V
+    the same, VCAS shift 9% shorter    0.227 V      0.437 V      0.384 V        0.488 V
+    ================================== ============ ============ ============= ============
+
+    Each moves the miss from one end of the stack to the other, or onto the switch row at the
+    sign-off corners, so neither is kept. The stack is about 60 mV short at these crossings
+    while its levels follow the resistor corner. A mend needs the tail replica drop and the
+    VCAS shift set by a voltage that does not follow rppd (design review, X1).
