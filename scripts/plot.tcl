@@ -1,5 +1,7 @@
 # Shared parts of the plot scripts
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 namespace eval plot {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable view "extracted core"
@@ -9,6 +11,18 @@ namespace eval plot {
 
 proc plot::fail {message} {
     return -code error -errorcode {PLOT FAIL} $message
+}
+
+# Run a plot's command, and exit 1 with the reason on a failure
+proc plot::run {tool command} {
+    if {[catch {uplevel 1 $command} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "PLOT"} {
+            puts stderr "$tool: $message"
+        } else {
+            puts stderr "$tool: internal error: [dict get $options -errorinfo]"
+        }
+        exit 1
+    }
 }
 
 proc plot::progress {tool message} {
@@ -22,12 +36,7 @@ proc plot::corners {{path ""}} {
     if {$path eq ""} {
         set path [file join $root signoff corners.limits.toml]
     }
-    if {![file isfile $path]} {
-        fail "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [figures::readText $path plot::fail]
     set names [regexp -all -inline -line {^\s*name\s*=\s*"([^"]+)"} $text]
     set corners [lmap {line name} $names {set name}]
     if {[llength $corners] == 0} {
@@ -42,12 +51,7 @@ proc plot::limits {row {path ""}} {
     if {$path eq ""} {
         set path [file join $root signoff roamod.limits.toml]
     }
-    if {![file isfile $path]} {
-        fail "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [figures::readText $path plot::fail]
     foreach block [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] {
         if {![regexp -line "^\\s*name\\s*=\\s*\"$row\"\\s*$" $block]} {
             continue

@@ -8,12 +8,7 @@ namespace eval ac {
 
 # Read the wrdata record: frequency and |i(vlaser)| for a 1 V differential input
 proc ac::readCurve {path} {
-    if {![file isfile $path]} {
-        plot::fail "missing file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [figures::readText $path plot::fail]] \n]
     set file [file tail $path]
 
     if {[lindex $lines 0 0] ne "frequency" || [lindex $lines 0 1] ne "gain" || [llength [lindex $lines 0]] != 2} {
@@ -140,14 +135,7 @@ proc ac::main {arguments} {
         exit 2
     }
     lassign $arguments runDirectory output runName
-    if {[catch {plot $runDirectory $output $runName [plot::corners]} message options]} {
-        if {[lindex [dict get $options -errorcode] 0] eq "PLOT"} {
-            puts stderr "plot_ac: $message"
-        } else {
-            puts stderr "plot_ac: internal error: [dict get $options -errorinfo]"
-        }
-        exit 1
-    }
+    plot::run plot_ac {plot $runDirectory $output $runName [plot::corners]}
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -91,14 +91,7 @@ proc dac::main {arguments} {
         puts stderr "usage: tclsh scripts/plot_dac.tcl RUN_DIR mod|bias OUTPUT.png RUN_NAME"
         exit 2
     }
-    if {[catch {plot $kind $runDirectory $output $runName [plot::corners]} message options]} {
-        if {[lindex [dict get $options -errorcode] 0] eq "PLOT"} {
-            puts stderr "plot_dac: $message"
-        } else {
-            puts stderr "plot_dac: internal error: [dict get $options -errorinfo]"
-        }
-        exit 1
-    }
+    plot::run plot_dac {plot $kind $runDirectory $output $runName [plot::corners]}
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -9,12 +9,7 @@ namespace eval trimplot {
 # Read the trim rows of values.csv into {row {corner {sample value}}}, every sample once
 proc trimplot::readValues {path} {
     variable rows
-    if {![file isfile $path]} {
-        plot::fail "missing file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [figures::readText $path plot::fail]] \n]
     set file [file tail $path]
 
     if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
@@ -142,14 +137,7 @@ proc trimplot::main {arguments} {
         exit 2
     }
     lassign $arguments runDirectory output runName
-    if {[catch {plot $runDirectory $output $runName [plot::corners]} message options]} {
-        if {[lindex [dict get $options -errorcode] 0] eq "PLOT"} {
-            puts stderr "plot_trim: $message"
-        } else {
-            puts stderr "plot_trim: internal error: [dict get $options -errorinfo]"
-        }
-        exit 1
-    }
+    plot::run plot_trim {plot $runDirectory $output $runName [plot::corners]}
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
