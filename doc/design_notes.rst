@@ -461,3 +461,10 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     sign-off corners, so neither is kept. The stack is about 60 mV short at these crossings
     while its levels follow the resistor corner. A mend needs the tail replica drop and the
     VCAS shift set by a voltage that does not follow rppd (design review, X1).
+
+44. Out-of-reach attempts written as text
+    The first ``signoff run --release`` of roamod ended in SIGNOFF FAIL, because the dummy
+    tracking row's out_of_reach entries were sentences, and signoff reads each entry as the
+    file of an attempt's record. Fix: the three attempts of item 28 are records in
+    doc/attempts/, and the row lists those files. The second release run ended in SIGNOFF
+    OPEN with the row unmet and out of reach.
