@@ -1,5 +1,6 @@
 # ngspice tester of the trim
 
+import re
 import sys
 import tempfile
 import unittest
@@ -44,135 +45,161 @@ class Deck(unittest.TestCase):
         self.assertEqual(self.plain[-1], ".end")
 
 
+class Schedule(unittest.TestCase):
+    def test_levels(self):
+        self.assertEqual(ngspice.levels(16, 7), {"mod4": 1, "mod3": 0, "mod2": 0, "mod1": 0, "mod0": 0,
+                                                 "bias3": 0, "bias2": 1, "bias1": 1, "bias0": 1})
+        self.assertEqual(ngspice.levels(1, 8), {"mod4": 0, "mod3": 0, "mod2": 0, "mod1": 0, "mod0": 1,
+                                                "bias3": 1, "bias2": 0, "bias1": 0, "bias0": 0})
+
+    def test_first_measurement_holds_its_codes(self):
+        switches, ramp_start, states_start = ngspice.schedule(None, (16, 8))
+        self.assertEqual(set(switches.values()), {0})
+        self.assertEqual((ramp_start, states_start), (ngspice.OPENING, ngspice.OPENING))
+
+    def test_mod_rises_before_it_falls(self):
+        switches, ramp_start, states_start = ngspice.schedule((16, 8), (8, 8))
+        self.assertEqual((switches["mod3"], switches["mod4"]), (4, 6))
+        self.assertEqual((ramp_start, states_start), (8, 8))
+
+    def test_bias_falls_one_at_a_time_then_ramps(self):
+        switches, ramp_start, states_start = ngspice.schedule((14, 6), (14, 5))
+        self.assertEqual(switches["bias1"], 4)
+        self.assertEqual(ramp_start, 6)
+        self.assertEqual(states_start, 6 + 2 * len(ngspice.RAMP))
+        switches, ramp_start, states_start = ngspice.schedule((14, 7), (14, 8))
+        self.assertEqual([switches[f"bias{bit}"] for bit in (2, 1, 0)], [4, 6, 8])
+        self.assertEqual(ramp_start, 10)
+
+    def test_no_ramp_without_a_rising_bias_pin(self):
+        self.assertEqual(ngspice.schedule((14, 12), (14, 4))[1:], (6, 6))
+        self.assertEqual(ngspice.schedule((13, 8), (14, 4))[1:], (10, 10 + 2 * len(ngspice.RAMP)))
+
+    def test_table_steps_at_whole_numbers(self):
+        self.assertEqual(ngspice.table("x", [0, 0.5, -1]), "(x < 0.5 ? 0 : (x < 1.5 ? 0.5 : -1))")
+
+    def test_every_level_is_solved_twice(self):
+        for first, second in zip(ngspice.STATES[::2], ngspice.STATES[1::2]):
+            self.assertEqual(first, second)
+        self.assertEqual(ngspice.STATES[ngspice.HIGH_POINT], 1)
+        self.assertEqual(ngspice.STATES[ngspice.LOW_POINT], -1)
+        self.assertEqual(max(abs(b - a) for a, b in zip(ngspice.STATES, ngspice.STATES[1:])), 0.5)
+
+
+class Sources(unittest.TestCase):
+    def setUp(self):
+        self.lines = ngspice.schedule_sources()
+
+    def test_pins_and_forced_currents_are_driven(self):
+        drives = [line.split()[0] for line in self.lines if line.startswith("b")]
+        self.assertEqual(drives, ["bforcep", "bforcen"] + [f"bdrive{pin}" for pin in ngspice.MOD_PINS + ngspice.BIAS_PINS])
+
+    def test_expressions_read_only_independent_sources(self):
+        sources = {line.split()[1] for line in self.lines if line.startswith("v")} | {"solve"}
+        for line in self.lines:
+            if line.startswith("b"):
+                read = set(re.findall(r"v\((\w+)\)", line))
+                self.assertLessEqual(read, sources, line.split()[0])
+
+
 class Commands(unittest.TestCase):
     def alters(self, lines):
         return {line.split()[1]: line.split("=")[1].strip() for line in lines if line.startswith("alter v")}
 
-    def test_setup_pauses_after_every_point(self):
+    def test_setup_hands_the_pins_to_the_schedule(self):
         lines = ngspice.setup()
-        self.assertIn("stop when v(solve) > -1", lines)
-        self.assertIn("let level = @vsupply[dc]", lines)
-        self.assertIn("let reversedp = -forcedp", lines)
-
-    def test_code_pins(self):
-        pins = self.alters(ngspice.commands(16, 7, "m.txt", 0))
-        self.assertEqual([pins[f"vmod{bit}"] for bit in range(4, -1, -1)], ["level", "0", "0", "0", "0"])
-        self.assertEqual([pins[f"vbias{bit}"] for bit in range(3, -1, -1)], ["0", "level", "level", "level"])
-
-    def test_code_pins_other_order(self):
-        pins = self.alters(ngspice.commands(1, 8, "m.txt", 0))
-        self.assertEqual([pins[f"vmod{bit}"] for bit in range(4, -1, -1)], ["0", "0", "0", "0", "level"])
-        self.assertEqual([pins[f"vbias{bit}"] for bit in range(3, -1, -1)], ["level", "0", "0", "0"])
-
-    def test_states_in_order(self):
-        lines = ngspice.commands(16, 7, "m.txt", 0)
-        markers = [line for line in lines if line.startswith(('echo "roamod state', 'echo "roamod balance'))]
-        self.assertEqual(markers, ['echo "roamod balance"', 'echo "roamod state high"',
-                                   'echo "roamod balance"', 'echo "roamod state low"'])
-        solves = [number for number, line in enumerate(lines) if line.startswith(("dc ", "resume"))]
-        self.assertEqual(len(solves), 4)
-
-    def test_forced_currents_before_each_point(self):
-        lines = ngspice.commands(16, 7, "m.txt", 0)
-        forced = [line.split("=")[1].strip() for line in lines if line.startswith("alter i.xdata.iforcep")]
-        self.assertEqual(forced, ["0", "forcedp", "0", "reversedp"])
-        forced = [line.split("=")[1].strip() for line in lines if line.startswith("alter i.xdata.iforcen")]
-        self.assertEqual(forced, ["0", "forcedn", "0", "reversedn"])
-        first_pin = min(number for number, line in enumerate(lines) if line.startswith("alter vmod"))
-        self.assertLess(first_pin, lines.index('echo "roamod balance"'))
+        for pin in ngspice.MOD_PINS + ngspice.BIAS_PINS:
+            self.assertIn(f"alter v{pin} dc = 0", lines)
+        self.assertIn("alter vforcingp dc = forcedp", lines)
+        self.assertIn("alter i.xdata.iforcep dc = 0", lines)
+        self.assertLess(lines.index("let forcedp = @i.xdata.iforcep[dc]"), lines.index("alter i.xdata.iforcep dc = 0"))
 
     def test_first_measurement_starts_the_sweep(self):
-        lines = ngspice.commands(16, 7, "m.txt", 0)
-        self.assertIn(f"dc vsolve 0 {4 * ngspice.MEASUREMENT_LIMIT} 1", lines)
-        self.assertEqual(lines.count("resume"), 3)
-        self.assertIn("let high_current_a = i(vlaser)[1]", lines)
-        self.assertIn("let low_current_a = i(vlaser)[3]", lines)
+        lines, count = ngspice.commands(16, 7, "m.txt", 0)
+        self.assertEqual(count, ngspice.OPENING + len(ngspice.STATES))
+        self.assertIn(f"dc vsolve 0 {ngspice.POINT_LIMIT * ngspice.MEASUREMENT_LIMIT} 1", lines)
+        self.assertNotIn("resume", lines)
+        self.assertIn(f"stop when v(solve) > {count - 1.5:g}", lines)
+        pins = self.alters(lines)
+        self.assertEqual([pins[f"vb{pin}"] for pin in ngspice.MOD_PINS], ["1", "0", "0", "0", "0"])
+        self.assertEqual([pins[f"va{pin}"] for pin in ngspice.BIAS_PINS], ["0", "1", "1", "1"])
+        self.assertIn("let high_current_a = i(vlaser)[9]", lines)
+        self.assertIn("let low_current_a = i(vlaser)[17]", lines)
+
+    def test_later_measurement_alters_the_set_not_in_use(self):
+        lines, count = ngspice.commands(1, 8, "m.txt", 18, last=(16, 7), parity=1)
+        pins = self.alters(lines)
+        self.assertEqual([pins[f"va{pin}"] for pin in ngspice.MOD_PINS], ["0", "0", "0", "0", "1"])
+        self.assertEqual([pins[f"va{pin}"] for pin in ngspice.BIAS_PINS], ["1", "0", "0", "0"])
+        self.assertFalse([name for name in pins if name.startswith("vb")])
+        self.assertEqual(pins["vparity"], "1")
+        self.assertEqual(pins["vfirst"], "18")
 
     def test_later_measurement_resumes(self):
-        lines = ngspice.commands(16, 7, "m.txt", 8)
+        lines, count = ngspice.commands(1, 8, "m.txt", 18, last=(16, 7), parity=1)
+        states_start = ngspice.schedule((16, 7), (1, 8))[2]
+        self.assertEqual(count, states_start + len(ngspice.STATES))
+        self.assertIn("resume", lines)
         self.assertFalse([line for line in lines if line.startswith("dc ")])
-        self.assertEqual(lines.count("resume"), 4)
-        self.assertIn("let high_current_a = i(vlaser)[9]", lines)
-        self.assertIn("let low_current_a = i(vlaser)[11]", lines)
-        self.assertIn("let high_input_v = v(inp)[9] - v(inn)[9]", lines)
-        self.assertIn("let mod_code = 16*(v(mod4)[9] gt v(vdd)[9]/2) + 8*(v(mod3)[9] gt v(vdd)[9]/2) + "
-                      "4*(v(mod2)[9] gt v(vdd)[9]/2) + 2*(v(mod1)[9] gt v(vdd)[9]/2) + 1*(v(mod0)[9] gt v(vdd)[9]/2)",
-                      lines)
+        self.assertIn(f"stop when v(solve) > {18 + count - 1.5:g}", lines)
+        high, low = 18 + states_start + 5, 18 + states_start + 13
+        self.assertIn(f"let high_current_a = i(vlaser)[{high}]", lines)
+        self.assertIn(f"let low_current_a = i(vlaser)[{low}]", lines)
+        self.assertIn(f"let high_input_v = v(inp)[{high}] - v(inn)[{high}]", lines)
+        self.assertIn(f"let low_input_v = v(inp)[{low}] - v(inn)[{low}]", lines)
+        self.assertIn(f"let mod_code = 16*(v(mod4)[{high}] gt v(vdd)[{high}]/2) + 8*(v(mod3)[{high}] gt v(vdd)[{high}]/2) + "
+                      f"4*(v(mod2)[{high}] gt v(vdd)[{high}]/2) + 2*(v(mod1)[{high}] gt v(vdd)[{high}]/2) + "
+                      f"1*(v(mod0)[{high}] gt v(vdd)[{high}]/2)", lines)
 
 
 class Log(unittest.TestCase):
     def test_normal(self):
-        self.assertEqual(ngspice.read_log(log("normal"), 27), {"high": False, "low": False})
+        self.assertIs(ngspice.read_log(log("sweep"), 85, 56), False)
 
-    def test_fallback_in_low_state(self):
-        self.assertEqual(ngspice.read_log(log("fallback_low"), 27), {"high": False, "low": True})
+    def test_fallback(self):
+        self.assertIs(ngspice.read_log(log("sweep_fallback"), 85, 56), True)
 
-    def test_fallback_in_high_state(self):
-        self.assertEqual(ngspice.read_log(log("fallback_high"), 27), {"high": True, "low": False})
-
-    def test_fallback_in_both(self):
-        self.assertEqual(ngspice.read_log(log("fallback_both"), 27), {"high": True, "low": True})
+    def test_fallback_before_the_sweep(self):
+        text = "Note: Transient op started\n" + log("sweep")
+        with self.assertRaises(ngspice.TesterError) as caught:
+            ngspice.read_log(text, 85, 56)
+        self.assertIn("before the sweep", str(caught.exception))
 
     def test_wrong_temperature(self):
+        text = log("sweep").replace("TEMP = 85.000000", "TEMP = 27.000000")
         with self.assertRaises(ngspice.TesterError) as caught:
-            ngspice.read_log(log("hot"), 27)
-        self.assertIn("ran at 85 C, not 27 C", str(caught.exception))
-        self.assertEqual(ngspice.read_log(log("hot"), 85), {"high": False, "low": False})
+            ngspice.read_log(text, 85, 56)
+        self.assertIn("ran at 27 C, not 85 C", str(caught.exception))
+        self.assertIs(ngspice.read_log(text, 27, 56), False)
 
     def test_error(self):
         with self.assertRaises(ngspice.TesterError) as caught:
             ngspice.read_log(log("error"), 27)
         self.assertIn("unknown subckt", str(caught.exception))
 
-    def test_missing_state(self):
-        with self.assertRaises(ngspice.TesterError) as caught:
-            ngspice.read_log(log("no_low"), 27)
-        self.assertIn("never reached the low state", str(caught.exception))
-
-
-class PipeLog(unittest.TestCase):
-    def test_normal(self):
-        self.assertEqual(ngspice.read_log(log("pipe_normal"), 27, 4), {"high": False, "low": False})
-
-    def test_fallback_in_low_state(self):
-        self.assertEqual(ngspice.read_log(log("pipe_fallback_low"), 27, 4), {"high": False, "low": True})
-
-    def test_fallback_on_the_way_to_the_low_state(self):
-        self.assertEqual(ngspice.read_log(log("pipe_fallback_balance"), 27, 4), {"high": False, "low": True})
-
-    def test_balanced_point_at_wrong_temperature(self):
-        text = log("pipe_normal").replace("TEMP = 27.000000", "TEMP = 85.000000", 1)
-        with self.assertRaises(ngspice.TesterError) as caught:
-            ngspice.read_log(text, 27, 4)
-        self.assertIn("the balanced point ran at 85 C, not 27 C", str(caught.exception))
-
-    def test_points_behind(self):
-        with self.assertRaises(ngspice.TesterError) as caught:
-            ngspice.read_log(log("pipe_normal"), 27, 8)
-        self.assertIn("the high state left 6 solved points, not 10", str(caught.exception))
-
-    def test_points_ahead(self):
-        with self.assertRaises(ngspice.TesterError) as caught:
-            ngspice.read_log(log("pipe_normal"), 27, 0)
-        self.assertIn("the high state left 6 solved points, not 2", str(caught.exception))
-
-    def test_low_state_points(self):
-        text = log("pipe_normal").replace("roamod points 8", "roamod points 9")
-        with self.assertRaises(ngspice.TesterError) as caught:
-            ngspice.read_log(text, 27, 4)
-        self.assertIn("the low state left 9 solved points, not 8", str(caught.exception))
+    def test_points_behind_and_ahead(self):
+        for expected in (55, 57):
+            with self.assertRaises(ngspice.TesterError) as caught:
+                ngspice.read_log(log("sweep"), 85, expected)
+            self.assertIn(f"the sweep left 56 solved points, not {expected}", str(caught.exception))
 
     def test_points_missing(self):
-        text = "\n".join(line for line in log("pipe_normal").splitlines() if not line.startswith("roamod points"))
+        text = "\n".join(line for line in log("sweep").splitlines() if not line.startswith("roamod points"))
         with self.assertRaises(ngspice.TesterError) as caught:
-            ngspice.read_log(text, 27, 4)
-        self.assertIn("left no solved points", str(caught.exception))
+            ngspice.read_log(text, 85, 56)
+        self.assertIn("never finished the sweep", str(caught.exception))
+
+    def test_no_temperature(self):
+        text = "\n".join(line for line in log("sweep").splitlines() if "Doing analysis" not in line)
+        with self.assertRaises(ngspice.TesterError) as caught:
+            ngspice.read_log(text, 85, 56)
+        self.assertIn("no analysis temperature", str(caught.exception))
 
     def test_echoed_commands_are_not_output(self):
-        first = log("pipe_normal").splitlines()[1]
-        self.assertRegex(first, r"^ngspice \d+ -> alter vmod4")
-        text = log("pipe_normal").replace(first, first.replace("-> alter", "-> Error: alter"))
-        self.assertEqual(ngspice.read_log(text, 27, 4), {"high": False, "low": False})
+        first = log("sweep").splitlines()[1]
+        self.assertRegex(first, r"^ngspice \d+ -> alter vbmod4")
+        text = log("sweep").replace(first, first.replace("-> alter", "-> Error: alter"))
+        self.assertIs(ngspice.read_log(text, 85, 56), False)
 
 
 class StandIn(unittest.TestCase):
@@ -235,10 +262,12 @@ class StandIn(unittest.TestCase):
         self.assertIn("ran at 85 C, not 27 C", str(caught.exception))
 
     def test_fallback_is_recorded(self):
-        # Only the sweep's first point is solved cold, and its fallback counts against the high state after it
+        # Only the sweep's first point is solved cold, and a fallback marks both states of its measurement
         tester = self.make_tester(header="trim_standin_header_fallback.sp", temperature_c=27, supply_v=3.3)
         reading = measurement.read(tester.measure(16, 8))
-        self.assertEqual((reading.high.fallback, reading.low.fallback), (True, False))
+        self.assertEqual((reading.high.fallback, reading.low.fallback), (True, True))
+        reading = measurement.read(tester.measure(17, 8))
+        self.assertEqual((reading.high.fallback, reading.low.fallback), (False, False))
 
     def test_fallback_refuses_the_part(self):
         tester = self.make_tester(header="trim_standin_header_fallback.sp", temperature_c=27, supply_v=3.3)

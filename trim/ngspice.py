@@ -7,8 +7,7 @@ from pathlib import Path
 
 from .measurement import TITLE
 
-MARKER = "roamod state"
-BALANCE = "roamod balance"
+SWEEP = "roamod sweep"
 POINTS = "roamod points"
 READY = "roamod ready"
 DONE = "roamod done"
@@ -19,10 +18,25 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) 
                    r"could not find a valid modelname|unknown subckt|no such device|no such parameter|"
                    r"no circuit loaded")
 
-# A measurement prints about 80 lines, so these bounds only stop a runaway simulator
+MOD_PINS = tuple(f"mod{bit}" for bit in reversed(range(5)))
+BIAS_PINS = tuple(f"bias{bit}" for bit in reversed(range(4)))
+
+# Levels of a rising BIAS pin as a share of the supply. The pin passes the inverter threshold, where the
+# gate line's pass switch and its lift conduct together, in steps small enough to converge from the
+# last point; a pin set straight to the supply is solved cold (design notes, items 32 and 45).
+RAMP = (0.38, 0.42, 0.44, 0.46, 0.48, 0.51, 0.56)
+
+# Share of the forced input current at each point from the balanced input on; the high state is read at
+# point 5 and the low state at point 13. A measurement opens at -0.5 with the last codes.
+STATES = (0, 0, 0.5, 0.5, 1, 1, 0.5, 0.5, 0, 0, -0.5, -0.5, -1, -1)
+HIGH_POINT = 5
+LOW_POINT = 13
+OPENING = 4
+
+# A measurement prints about 30 lines, so these bounds only stop a runaway simulator
 LINE_LIMIT = 2000
 MEASUREMENT_LIMIT = 64
-POINTS_A_MEASUREMENT = 4
+POINT_LIMIT = OPENING + 2 * 5 + 2 * len(RAMP) + 2 * 4 + len(STATES)
 
 
 class TesterError(Exception):
@@ -48,6 +62,48 @@ def pin_code(prefix, bits, point):
     return " + ".join(f"{1 << bit}*(v({prefix}{bit})[{point}] gt v(vdd)[{point}]/2)" for bit in reversed(range(bits)))
 
 
+def table(index, values):
+    """A B-source expression that steps through values at whole numbers of an index expression."""
+    expression = f"{values[-1]:g}"
+    for number in reversed(range(len(values) - 1)):
+        expression = f"({index} < {number + 0.5:g} ? {values[number]:g} : {expression})"
+    return expression
+
+
+def schedule_sources():
+    """Sources that set the pins and the forced input currents from the index of the held sweep."""
+    # Every expression reads only independent sources. A chain of B sources would carry each change
+    # to the next link one Newton iteration late, and the pins would pass through wrong levels.
+    phase = "(v(solve)-v(first))"
+    step = "(v(solve)-v(first)-v(states))"
+    rampstep = "(v(solve)-v(first)-v(rampstart))"
+    ramp = f"({rampstep} < -0.5 ? 0 : {table(rampstep, [level for level in RAMP for _ in (0, 1)] + [1])})"
+    state = f"({phase} < 1.5 ? -0.5 : ({step} < -0.5 ? 0 : {table(step, STATES)}))"
+    lines = ["* measurement schedule, a function of the sweep index",
+             "vfirst first 0 0",
+             "vstates states 0 0",
+             "vrampstart rampstart 0 0",
+             "vparity parity 0 0",
+             "vforcingp forcingp 0 0",
+             "vforcingn forcingn 0 0",
+             f"bforcep 0 inp i=v(forcingp)*{state}",
+             f"bforcen 0 inn i=v(forcingn)*{state}"]
+
+    # Each pin swaps between two sets of levels, so the set that a measurement alters is never the one in use
+    lines.append("* code pins in the Norton form of the fixture's 1 kohm to a CMOS level")
+    for pin in MOD_PINS + BIAS_PINS:
+        lines += [f"va{pin} a{pin} 0 0",
+                  f"vb{pin} b{pin} 0 0",
+                  f"vswitch{pin} switch{pin} 0 0"]
+        before = f"(v(parity) > 0.5 ? v(b{pin}) : v(a{pin}))"
+        after = f"(v(parity) > 0.5 ? v(a{pin}) : v(b{pin}))"
+        held = f"({phase} < v(switch{pin}) - 0.5 ? {before} : {after})"
+        if pin in BIAS_PINS:
+            held = f"({after} > {before} + 0.5 ? {ramp} : {held})"
+        lines.append(f"bdrive{pin} 0 {pin} i={{vdd*1e-3}}*{held}")
+    return lines
+
+
 def deck(header, netlist, driver, fixture, temperature_c=None, supply_v=None, label="trim"):
     """The text of the circuit that one tester holds for all of its measurements."""
     lines = [f"roamod {label} tester",
@@ -68,81 +124,99 @@ def deck(header, netlist, driver, fixture, temperature_c=None, supply_v=None, la
               "btemperature temperature_probe 0 v=temper",
               "vsolve solve 0 0",
               "rsolve solve 0 1k",
+              *schedule_sources(),
               ".end"]
     return "\n".join(lines) + "\n"
 
 
-# Every point is one step of a DC sweep of vsolve, which pauses after each point and resumes after the
-# pins are altered. A point then starts from the last solution, where an op would start cold, and only a
-# point that fails that way goes through gmin stepping and the transient fallback.
+# Every point is one step of a DC sweep of vsolve, and the sweep pauses once a measurement. A point starts
+# from the last solution, where an op would start cold, and only a point that fails that way goes through
+# gmin stepping and the transient fallback. ngspice starts a point from a line through the last two, so
+# every level is solved twice before the next change.
 def setup():
-    """Commands that read the supply level and the forced data currents once, before any measurement."""
-    return ["set numdgt=10",
-            "set noaskquit",
-            "let level = @vsupply[dc]",
-            "let forcedp = @i.xdata.iforcep[dc]",
-            "let forcedn = @i.xdata.iforcen[dc]",
-            "let reversedp = -forcedp",
-            "let reversedn = -forcedn",
-            "stop when v(solve) > -1"]
+    """Commands that hand the pins and the forced currents to the schedule, before any measurement."""
+    lines = ["set numdgt=10",
+             "set noaskquit",
+             "let forcedp = @i.xdata.iforcep[dc]",
+             "let forcedn = @i.xdata.iforcen[dc]",
+             "alter vforcingp dc = forcedp",
+             "alter vforcingn dc = forcedn",
+             "alter i.xdata.iforcep dc = 0",
+             "alter i.xdata.iforcen dc = 0"]
+    lines += [f"alter v{pin} dc = 0" for pin in MOD_PINS + BIAS_PINS]
+    return lines
 
 
-def solve(point):
-    """Commands that solve the next point of the held sweep and print how many points it holds."""
-    step = f"dc vsolve 0 {POINTS_A_MEASUREMENT * MEASUREMENT_LIMIT} 1" if point == 0 else "resume"
-    return [step,
-            "let points = length(v(solve))",
-            f"echo \"{POINTS} $&points\""]
+def levels(mod, bias):
+    """{pin: 0 or 1} for a pair of codes."""
+    found = {pin: mod >> int(pin[3:]) & 1 for pin in MOD_PINS}
+    found.update({pin: bias >> int(pin[4:]) & 1 for pin in BIAS_PINS})
+    return found
 
 
-def balance(point):
-    """Commands that solve a point with no forced current, between two states or before new codes act."""
-    # Pass through the balanced input. ngspice starts a sweep point from a linear extrapolation of the
-    # last two, so a step straight from one state to the other overshoots, and at the fast corners such a
-    # point often failed and was solved cold.
-    return ["alter i.xdata.iforcep dc = 0",
-            "alter i.xdata.iforcen dc = 0",
-            f"echo \"{BALANCE}\"",
-            *solve(point)]
+def schedule(last, codes):
+    """Return ({pin: switch point}, ramp start, states start) for a step from the last codes (None at first)."""
+    new = levels(*codes)
+    old = levels(*last) if last else new
+    switches = {pin: 0 for pin in new}
+    point = OPENING
+
+    # Raise the MOD pins, then drop them, so the tail never passes through a low code
+    for rising in (True, False):
+        moved = [pin for pin in MOD_PINS if new[pin] != old[pin] and new[pin] == rising]
+        for pin in moved:
+            switches[pin] = point
+        point += 2 * bool(moved)
+
+    # Drop the falling BIAS pins one at a time, then ramp the rising ones together
+    for pin in BIAS_PINS:
+        if new[pin] < old[pin]:
+            switches[pin] = point
+            point += 2
+    ramp_start = point
+    if any(new[pin] > old[pin] for pin in BIAS_PINS):
+        point += 2 * len(RAMP)
+    return switches, ramp_start, point
 
 
-def commands(mod, bias, measurement_name, point):
-    """Commands that set the code pins and solve both static states as the sweep's next four points."""
-    high, low = point + 1, point + 3
+def commands(mod, bias, measurement_name, point, last=None, parity=0):
+    """Commands that step the pins from the last codes and solve both static states, with the points they add."""
+    switches, ramp_start, states_start = schedule(last, (mod, bias))
+    count = states_start + len(STATES)
+    high, low = point + states_start + HIGH_POINT, point + states_start + LOW_POINT
+
+    # Load the new levels into the set not in use, then swap
+    target = "a" if parity else "b"
     lines = [f"echo \"{TITLE}\" > {measurement_name}"]
+    lines += [f"alter v{target}{pin} dc = {level}" for pin, level in levels(mod, bias).items()]
+    if last is None:
+        other = "b" if parity else "a"
+        lines += [f"alter v{other}{pin} dc = {level}" for pin, level in levels(mod, bias).items()]
+    lines += [f"alter vswitch{pin} dc = {switch}" for pin, switch in switches.items()]
+    lines += [f"alter vfirst dc = {point}",
+              f"alter vrampstart dc = {ramp_start}",
+              f"alter vstates dc = {states_start}",
+              f"alter vparity dc = {parity}",
+              "delete all",
+              f"stop when v(solve) > {point + count - 1.5:g}",
+              f"echo \"{SWEEP}\"",
+              f"dc vsolve 0 {POINT_LIMIT * MEASUREMENT_LIMIT} 1" if point == 0 else "resume",
+              "let points = length(v(solve))",
+              f"echo \"{POINTS} $&points\""]
 
-    # Drive each code pin to the supply or to ground, at the balanced input
-    for bit in reversed(range(5)):
-        lines.append(f"alter vmod{bit} dc = {'level' if mod >> bit & 1 else 0}")
-    for bit in reversed(range(4)):
-        lines.append(f"alter vbias{bit} dc = {'level' if bias >> bit & 1 else 0}")
-    lines += balance(point)
-
-    # Solve the high state
-    lines += ["alter i.xdata.iforcep dc = forcedp",
-              "alter i.xdata.iforcen dc = forcedn",
-              f"echo \"{MARKER} high\"",
-              *solve(high),
-              f"let mod_code = {pin_code('mod', 5, high)}",
+    # Write both states
+    lines += [f"let mod_code = {pin_code('mod', 5, high)}",
               f"let bias_code = {pin_code('bias', 4, high)}",
               f"let temperature_c = v(temperature_probe)[{high}]",
               f"let supply_v = v(vdd)[{high}]",
               f"let high_current_a = i(vlaser)[{high}]",
               f"let high_input_v = v(inp)[{high}] - v(inn)[{high}]",
-              f"echo \"mod = $&mod_code\" >> {measurement_name}",
-              f"echo \"bias = $&bias_code\" >> {measurement_name}",
-              f"print temperature_c supply_v high_current_a high_input_v >> {measurement_name}"]
-
-    # Reverse the forced currents and solve the low state
-    lines += balance(high + 1)
-    lines += ["alter i.xdata.iforcep dc = reversedp",
-              "alter i.xdata.iforcen dc = reversedn",
-              f"echo \"{MARKER} low\"",
-              *solve(low),
               f"let low_current_a = i(vlaser)[{low}]",
               f"let low_input_v = v(inp)[{low}] - v(inn)[{low}]",
-              f"print low_current_a low_input_v >> {measurement_name}"]
-    return lines
+              f"echo \"mod = $&mod_code\" >> {measurement_name}",
+              f"echo \"bias = $&bias_code\" >> {measurement_name}",
+              f"print temperature_c supply_v high_current_a high_input_v low_current_a low_input_v >> {measurement_name}"]
+    return lines, count
 
 
 def printed_lines(text, task=""):
@@ -154,46 +228,34 @@ def printed_lines(text, task=""):
     return printed
 
 
-def read_log(text, temperature_c, point=None):
-    """Return {state: fell back} from an ngspice log, or raise TesterError if the run can't be trusted."""
+def read_log(text, temperature_c, points=None):
+    """Return whether a measurement fell back to a transient operating point, or raise TesterError."""
     printed = printed_lines(text)
 
-    # Follow the states through the log; a fallback at the balanced point before a state counts against it
-    state, started, detour, fallback, temperatures, points = None, False, False, {}, {}, {}
+    # Follow the sweep through the log
+    started, fallback, temperatures, solved = False, False, [], None
     for line in printed:
-        if line.startswith(BALANCE):
-            state, started, detour = None, True, False
-        elif line.startswith(MARKER):
-            state, started = line[len(MARKER):].strip(), True
-            fallback[state] = detour
-            temperatures[state] = []
+        if line.startswith(SWEEP):
+            started = True
         elif "Transient op" in line:
             if not started:
-                raise TesterError("ngspice fell back to a transient operating point before either state")
-            if state is None:
-                detour = True
-            else:
-                fallback[state] = True
+                raise TesterError("ngspice fell back to a transient operating point before the sweep")
+            fallback = True
         elif line.startswith(POINTS):
-            if state is not None:
-                points[state] = line[len(POINTS):].strip()
+            solved = line[len(POINTS):].strip()
         elif match := TEMPERATURE.search(line):
             value = float(match[1])
             if abs(value - temperature_c) > 1e-3:
-                raise TesterError(f"the {state or 'balanced'} point ran at {value:g} C, not {temperature_c:g} C")
-            if state is not None:
-                temperatures[state].append(value)
+                raise TesterError(f"the sweep ran at {value:g} C, not {temperature_c:g} C")
+            temperatures.append(value)
 
-    # Check both states and their place in the sweep, the second and fourth point of the measurement
-    for name, solved in (("high", 2), ("low", 4)):
-        if name not in fallback:
-            raise TesterError(f"ngspice never reached the {name} state")
-        if not temperatures[name]:
-            raise TesterError(f"ngspice printed no analysis temperature for the {name} state")
-        if point is not None:
-            expected = str(point + solved)
-            if points.get(name) != expected:
-                raise TesterError(f"the {name} state left {points.get(name, 'no')} solved points, not {expected}")
+    # Check that the sweep ran and stopped where the measurement ends
+    if not started or solved is None:
+        raise TesterError("ngspice never finished the sweep")
+    if not temperatures:
+        raise TesterError("ngspice printed no analysis temperature")
+    if points is not None and solved != str(points):
+        raise TesterError(f"the sweep left {solved} solved points, not {points}")
     return fallback
 
 
@@ -219,6 +281,8 @@ class NgspiceTester:
         self.log = None
         self.starts = 0
         self.measurements = 0
+        self.points = 0
+        self.last = None
         self.failure = None
         for path in (self.header, self.netlist, self.driver, self.fixture):
             if not path.is_file():
@@ -328,24 +392,25 @@ class NgspiceTester:
         return measurement_path
 
     def solve_states(self, mod, bias, measurement_path, where):
-        """Return {state: fell back} after ngspice wrote both states of one measurement."""
+        """Return whether the measurement fell back, after ngspice wrote both states."""
         # Start the process at the first measurement
         if self.process is None:
             self.start()
 
-        # Solve both states as the next two points of the held sweep
+        # Step the pins from the last codes and solve both states in one pass of the held sweep
         self.report(f"{self.label} run at {where}")
         measurement_path.unlink(missing_ok=True)
         self.log.write(f"* {where}\n")
-        point = POINTS_A_MEASUREMENT * (self.measurements - 1)
-        text = self.send(commands(mod, bias, measurement_path.name, point), f"{DONE} {self.measurements}",
-                         f"measuring {where}")
+        lines, count = commands(mod, bias, measurement_path.name, self.points, self.last, self.measurements % 2)
+        text = self.send(lines, f"{DONE} {self.measurements}", f"measuring {where}")
 
         # Check the log and the file
         try:
-            fallback = read_log(text, self.temperature_c, point)
+            fallback = read_log(text, self.temperature_c, self.points + count)
         except TesterError as error:
             raise TesterError(f"{error} at {where}; see {self.log_path}") from None
         if not measurement_path.is_file():
             raise TesterError(f"ngspice wrote no measurement at {where}; see {self.log_path}")
-        return fallback
+        self.points += count
+        self.last = (mod, bias)
+        return {"high": fallback, "low": fallback}

@@ -45,9 +45,24 @@ The tester writes one plain-text file for each pair of codes. The first line is 
 
 ## ngspice tester
 
-Each tester runs one ngspice process in pipe mode (`ngspice -p`) for all of its measurements. Its deck includes the corner header, the leaf blocks, ip/vcsel_driver.sp and benches/fixture.sp, and holds the data with the fixture's tester subcircuit. Every state is one point of a DC sweep that pauses after the point, so the next codes or data state, set with `alter`, start from the last solution. A measurement solves a balanced input at the new codes, the high state, the balanced input again and the low state. The balanced points keep ngspice's predictor from overshooting when the state flips. Note that `alter` keeps the parsed circuit, so every measurement of a part sees the same mismatch draw.
+Each tester runs one ngspice process in pipe mode (`ngspice -p`) for all of its measurements. Its deck includes the corner header, the leaf blocks, ip/vcsel_driver.sp and benches/fixture.sp. Every point is a step of one DC sweep, so each point starts from the last solution, where an operating point would start cold. The sweep pauses once a measurement, because a pause costs far more CPU time than a point.
 
-The tester checks the ngspice output as well as the values. A dead process, an error line, a missing state, a point at the wrong temperature or a count of solved points that does not match fails the run. A transient fallback is assigned to the state whose point (or whose balanced point) fell back. The output of one command is read for at most 2000 lines, and one process takes at most 64 measurements.
+The code pins and the forced input currents are set by B sources that read the sweep index, in the Norton form of the fixture's 1 kohm to a CMOS level. The fixture's own level sources and forced currents are set to zero. Before each measurement the tester alters a few DC sources that tell the B sources where the measurement starts, where each pin changes and the pin levels. Each pin has two sets of levels that take turns, so the set being altered is never the one in use while Newton starts from the last point.
+
+A measurement steps through these points, each level solved twice because ngspice starts a point from a line through the last two.
+
+| Step | Points | Input | Pins |
+|---|---|---|---|
+| opening | 4 | half the low-state current, then balanced | last codes |
+| MOD up | 2 | balanced | MOD bits that rise |
+| MOD down | 2 | balanced | MOD bits that fall |
+| BIAS down | 2 a bit | balanced | one falling BIAS bit at a time |
+| BIAS ramp | 14 | balanced | rising BIAS pins at 0.38 to 0.56 of the supply |
+| states | 14 | 0, half, high, half, 0, half, low | new codes |
+
+A step with no pin to move is left out. The high state is read at the sixth point of the states and the low state at the last. A rising BIAS pin that goes straight to the supply is solved cold at every corner, because the gate line's pass switch and its lift to VDD conduct together while the pin crosses the inverter threshold. The MOD pins rise before they fall, so the tail never passes through a low code. Note that `alter` keeps the parsed circuit, so every measurement of a part sees the same mismatch draw.
+
+The tester checks the ngspice output as well as the values. A dead process, an error line, a missing sweep, a sweep at the wrong temperature or a count of solved points that does not match fails the run. A transient fallback anywhere in a measurement's points marks both of its states, and the part is refused. The output of one command is read for at most 2000 lines, and one process takes at most 64 measurements.
 
 ## Running the bench
 
