@@ -468,3 +468,53 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     file of an attempt's record. Fix: the three attempts of item 28 are records in
     doc/attempts/, and the row lists those files. The second release run ended in SIGNOFF
     OPEN with the row unmet and out of reach.
+
+45. Pauses and cold points of the trim tester
+    A trim sample took about 17 CPU s at typ and 36 s at slow_hot, and most of it went to
+    pauses and cold points rather than to the DC points themselves. Measured on typ sample 1
+    and sample 1 of each corner (scratch, extracted core):
+
+    * A pause of the held DC sweep, that is a ``stop`` and a ``resume``, costs about 140 ms,
+      against about 10 ms for a point that converges from the last solution. The tester paused
+      after every one of its four points a measurement.
+    * A BIAS pin set from 0 V straight to the supply is solved cold at every corner (item 32),
+      about 650 Newton iterations. Ramped in steps of 0.02 to 0.04 of the supply across the
+      inverter threshold, with each level solved twice, it converges from the last point at
+      typ, slow_hot, fast_hot and fast_cold. At slow_cold one step near 0.43 of the supply
+      still fails, in steps as small as 0.02, so that corner keeps one cold point a rising
+      measurement.
+    * ngspice starts a sweep point from a line through the last two. A change that follows a
+      change starts from an overshoot and often fails, so every level is solved twice.
+    * The input state stepped straight from high to balanced failed at slow_hot; in half steps
+      it converges.
+    * B sources chained through other B sources carry a change one Newton iteration late, and
+      a pin that should hold its level briefly took the new one, so every measurement opening
+      with a falling BIAS pin was solved cold. Each drive now reads only independent sources,
+      and the pin levels come from two sets that take turns.
+
+    Fix: the pins and the forced currents follow the sweep index through B sources, the tester
+    pauses once a measurement, and the steps are those in ``trim/README.md``. Ten samples took
+    83 CPU s at typ against 168 s, and 158 s at slow_hot against 361 s (``signoff sim ... trim``,
+    extracted core), with every trim figure the same to the printed digit.
+
+46. CPU time of the transient benches
+    The eye runs took about a quarter of the CI's CPU time. Most of a run is device evaluation
+    (about 40 of 65 s at slow_hot, the rest is the sparse solver), and most steps above 2 ps are
+    set by the truncation error rather than by the cap. Three changes were measured on the eye
+    deck (scratch runs, extracted core):
+
+    * KLU in place of the sparse solver, with device bypass, changed no printed figure at any
+      corner or on the eight typ samples. A 2 ps run at slow_hot took 37 and 36 CPU s against
+      44 and 52 s for the same deck beside it.
+    * A 4 ps cap in place of 2 ps took about a fifth off the Newton iterations and moved the
+      figures by at most 0.12 points of vertical opening (typ), 0.04 points of crossing,
+      0.002 UI and 0.014% of amplitude, V_CE and power by less. A 5 ps cap moved the vertical
+      opening by 0.23 points at slow_hot for little more gain.
+    * Both together took 33 and 27 CPU s against 55 and 50 s beside them, at slow_hot.
+
+    Fix: the eye deck steps at up to 4 ps with KLU and bypass. The model bench's two PRBS7 runs
+    and the start-up bench take KLU and bypass too; their steps stay as they were, because a
+    coarser step moved the model's rise error by over 0.2 points. Their figures did not change
+    in any printed digit at any corner, and their CPU time fell by about a third. The DC
+    benches and the trim keep the sparse solver, because cold operating points failed there
+    with KLU (item 17), and bypass did not shorten their DC points.

@@ -23,8 +23,8 @@ def body(bits, record):
             "xboard sourcep sourcen inp inn board",
             pattern.sources(bits).rstrip("\n"),
             "",
-            # Match the eye deck's solver: gear, 2 ps steps and the 1 Tohm shunt for the floating rppd bodies
-            ".options method=gear reltol=1e-4 rshunt=1e12",
+            # Match the eye deck's solver and shunt, with 2 ps steps that keep the rise comparison fine
+            ".options method=gear reltol=1e-4 rshunt=1e12 klu bypass=1",
             f".tran 2p {stop_s(bits):.6g}",
             "",
             ".control",
