@@ -262,7 +262,7 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     On the schematic driver the same 2 ps cap read 0.39 points less vertical opening than
     0.5 ps, and 1 ps 0.12 points less. Part of that is the eye measurement's own sampling of
     a coarser record. The margins of the eye rows are several points, so 2 ps is used and the
-    difference is stated here. The trim tester's decks shunt every node the same way, which
+    difference is stated here. Item 46 later raised the cap to 4 ps. The trim tester's decks shunt every node the same way, which
     took one extracted trim sample at typ from 48.7 to 35.1 CPU s with the same codes and
     currents.
 
