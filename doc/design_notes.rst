@@ -515,6 +515,7 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     Fix: the eye deck steps at up to 4 ps with KLU and bypass. The model bench's two PRBS7 runs
     and the start-up bench take KLU and bypass too; their steps stay as they were, because a
     coarser step moved the model's rise error by over 0.2 points. Their figures did not change
-    in any printed digit at any corner, and their CPU time fell by about a third. The DC
+    in any printed digit at any corner, and their CPU time fell by about a third. The
+    stability bench's AC runs take KLU as well, with the same margins at every corner. The DC
     benches and the trim keep the sparse solver, because cold operating points failed there
     with KLU (item 17), and bypass did not shorten their DC points.
