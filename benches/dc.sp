@@ -1,10 +1,14 @@
 roamod operating points and headroom
 
-.include ip/vcsel_driver.sp
-.include benches/fixture.sp
+.include benches/dac_pins.inc
 
-* static data as a tester forces it
-xdata inp inn tester
+* highest codes down to the nominal codes in one sweep, low state first
+* The sweep starts at MOD 31 and BIAS 15 so that every code step turns bits off, because a BIAS bit
+* turning on does not converge from the last solution. The data moves in half steps of the forced
+* current, each level held for two places.
+.func modpin(place, weight) {bit(15, weight) + (weight > 8.5)*(place < 8.5)}
+.func biaspin(place, weight) {bit(8, weight) + (1 - bit(8, weight))*(place < 10.5 + 2*log(weight)/log(2))}
+.func data(place) {-1 + 0.5*min(floor((place + 1)/2), 4) - 0.5*min(max(floor((place - 15)/2), 0), 4)}
 
 .control
 let cascode_vce_min_v = 10
@@ -20,34 +24,34 @@ let dummy_low = 0
 let current_low = 0
 let tracking = 0
 
-* nominal codes, then the highest codes
+* solve both code settings in both states
+dc vstep 0 24 1
+
+* nominal codes, then the highest codes, read at their places of the sweep
 foreach codes 15 31
   if $codes = 15
-    alterparam modcode = 15
-    alterparam biascode = 8
+    let high = 16
+    let low = 24
   else
-    alterparam modcode = 31
-    alterparam biascode = 15
+    let high = 8
+    let low = 0
   end
 
   * high state
-  alterparam state = 1
-  reset
-  op
-  let anode_high = v(anode)
-  let dummy_high = v(xdut.dummy)
-  let current_high = i(vlaser)
-  let cascode_vce = v(xdut.dummy) - v(xdut.xoutput.midd)
-  let switch_vce = v(xdut.xoutput.midd) - v(xdut.xoutput.emitd)
-  let tail_vce = v(xdut.tail) - v(xdut.xtail.emitter1)
+  let anode_high = v(anode)[high]
+  let dummy_high = v(xdut.dummy)[high]
+  let current_high = i(vlaser)[high]
+  let cascode_vce = v(xdut.dummy)[high] - v(xdut.xoutput.midd)[high]
+  let switch_vce = v(xdut.xoutput.midd)[high] - v(xdut.xoutput.emitd)[high]
+  let tail_vce = v(xdut.tail)[high] - v(xdut.xtail.emitter1)[high]
   * the replica's adders share the tail node
   foreach adder 1 2 3 4 5 6 7 8 9
-    let adder_vce = v(xdut.tail) - v(xdut.xanodereplica.addemitter$adder)
+    let adder_vce = v(xdut.tail)[high] - v(xdut.xanodereplica.addemitter$adder)[high]
     if adder_vce lt tail_vce
       let tail_vce = adder_vce
     end
   end
-  let drop = v(xdut.xoutput.emitd) - v(xdut.tail)
+  let drop = v(xdut.xoutput.emitd)[high] - v(xdut.tail)[high]
   if cascode_vce lt cascode_vce_min_v
     let cascode_vce_min_v = cascode_vce
   end
@@ -62,23 +66,20 @@ foreach codes 15 31
   end
 
   * low state
-  alterparam state = -1
-  reset
-  op
-  let anode_low = v(anode)
-  let dummy_low = v(xdut.dummy)
-  let current_low = i(vlaser)
-  let cascode_vce = v(anode) - v(xdut.xoutput.mida)
-  let switch_vce = v(xdut.xoutput.mida) - v(xdut.xoutput.emita)
-  let tail_vce = v(xdut.tail) - v(xdut.xtail.emitter1)
+  let anode_low = v(anode)[low]
+  let dummy_low = v(xdut.dummy)[low]
+  let current_low = i(vlaser)[low]
+  let cascode_vce = v(anode)[low] - v(xdut.xoutput.mida)[low]
+  let switch_vce = v(xdut.xoutput.mida)[low] - v(xdut.xoutput.emita)[low]
+  let tail_vce = v(xdut.tail)[low] - v(xdut.xtail.emitter1)[low]
   * the replica's adders share the tail node
   foreach adder 1 2 3 4 5 6 7 8 9
-    let adder_vce = v(xdut.tail) - v(xdut.xanodereplica.addemitter$adder)
+    let adder_vce = v(xdut.tail)[low] - v(xdut.xanodereplica.addemitter$adder)[low]
     if adder_vce lt tail_vce
       let tail_vce = adder_vce
     end
   end
-  let drop = v(xdut.xoutput.emita) - v(xdut.tail)
+  let drop = v(xdut.xoutput.emita)[low] - v(xdut.tail)[low]
   if cascode_vce lt cascode_vce_min_v
     let cascode_vce_min_v = cascode_vce
   end

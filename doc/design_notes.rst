@@ -519,3 +519,28 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     stability bench's AC runs take KLU as well, with the same margins at every corner. The DC
     benches and the trim keep the sparse solver, because cold operating points failed there
     with KLU (item 17), and bypass did not shorten their DC points.
+
+47. Cold points of the DAC and dc benches
+    Most of these benches' CPU time went to points that did not converge from the last solution.
+    Found on their decks (scratch runs, extracted core):
+
+    * A BIAS bit turning on fails from the last solution at typ, slow_hot, fast_cold and
+      fast_hot, even from an exact start, while turning a bit off converges almost everywhere.
+      MOD bits turning on fail for MOD0 at slow_hot and MOD3 and MOD4 at fast_hot.
+    * The two points after a sweep's cold first point are often cold as well at typ, slow_cold
+      and fast_cold, when the sweep starts in the high state at MOD 15 or 31. From the low state
+      or MOD 0 they are not, at typ.
+    * A cold point late in a long sweep costs more than an early one, 8 to 15 CPU s along one
+      71-point sweep at slow_hot, and the warm points after it slow down too. ngspice printed
+      "Pivot for step ... not found", so a reordering of the sparse matrix during gmin stepping
+      is the likely cause. It was not probed further.
+
+    Fix: the DAC benches visit the codes in reflected Gray order, so each step moves one bit and
+    BIAS turns a bit on 7 times instead of 15. A rising BIAS pin climbs through the inverter band
+    in steps of 0.5% of the supply. The MOD sweep gives the Gray count's busiest places to MOD1
+    and MOD2. The dc bench is one sweep from MOD 31 and BIAS 15 down to the nominal codes that
+    only turns bits off, and the data moves in half steps. The BIAS and dc sweeps start in the low
+    state and the MOD sweep at MOD 0. Every DAC current agreed with the earlier benches within
+    8e-6 relative and every dc figure within 1e-5 V. Over the five corners, run side by side
+    with the earlier decks, bias_dac took 70 against 195 CPU s, mod_dac 57 against 135 s and dc
+    27 against 101 s. The planted DAC fault is still caught on mod_dnl at 1.087 LSB.
