@@ -17,7 +17,7 @@ xboard sourcep sourcen inp inn board
 * shunt ties down. Cap the step at 4 ps, and solve with KLU and device bypass, which take about
 * 40% off the CPU time of a run. Above 2 ps the truncation error sets most steps. Against a 2 ps
 * cap with the default solver, scratch runs at every corner and on the eight typ samples moved
-* the rows' figures by at most 0.12 points of vertical opening, 0.04 points of crossing, 0.002 UI
+* the rows' figures by at most 0.12 points of vertical opening, 0.05 points of crossing, 0.002 UI
 * and 0.014% of amplitude, while KLU and bypass alone changed no printed digit. The 2 ps cap read
 * within 0.16 points of a 0.5 ps one at typ.
 .options method=gear reltol=1e-4 rshunt=1e12 klu bypass=1

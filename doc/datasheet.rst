@@ -98,7 +98,7 @@ Codes
 
 The nominal codes are MOD 15 and BIAS 8. The MOD code sets the tail current through a 5-bit
 binary npn13G2 mirror, and the BIAS code sets the high-state current through a 4-bit binary hv
-PMOS mirror. In run R8 at typ, extracted core, the modulation current runs from 4.45 mA at MOD 0
+PMOS mirror. In run R12 at typ, extracted core, the modulation current runs from 4.45 mA at MOD 0
 to 7.38 mA at MOD 31 in steps of about 0.095 mA, and the high-state current from 6.50 mA at BIAS
 0 to 8.53 mA at BIAS 15 in steps of about 0.135 mA. The low-state current is the high-state
 current less the modulation current.
@@ -165,11 +165,15 @@ Every figure names the run that made it. All runs are from 2026-12-20.
      - What was run
      - Commit
      - Where it is used
-   * - R8
+   * - R12
      - ``.ci/run`` from a clean clone with an empty HOME: every configuration of ``signoff/``
        at every corner and sample
-     - 6534a7f
+     - 9a18c8d
      - the tables, the codes, the plots
+   * - R8
+     - the same, with the eye stepped at up to 2 ps as in T1
+     - 6534a7f
+     - the crossing before trim, beside T1
    * - R7
      - the same, before the model and start-up benches were added
      - b093279
@@ -213,7 +217,9 @@ characteristics.
 
 The eye crossing is specified untrimmed over mismatch. The same eight mismatch samples at typ
 were also trimmed and run through the 25 Gb/s eye at their trimmed codes, outside CI (``make
-crossing_trimmed``, run T1, extracted core).
+crossing_trimmed``, run T1, extracted core). T1 and R8 stepped the eye at up to 2 ps. The eye
+deck now steps at up to 4 ps (design notes, item 46), which moved the untrimmed crossings of
+R12 by at most 0.05 points from R8's.
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +355,7 @@ The settled error is the worst of both currents in both states, and its limit is
 (project row ``startup``). The limit is ten times the simulator's relative tolerance and
 under the 0.27% of the supply current that one 100 uA unit draws, so a unit or a loop that the
 ramp left off its DC state would fail it. The typ supply current agrees with the 121.6 mW of
-run R8 (36.87 mA at 3.3 V).
+run R12 (36.87 mA at 3.3 V).
 
 A 10 us ramp (run ST3, outside CI, all five corners) starts the driver as well. Every current
 is within 1% of its static value when the supply arrives, and the settled error is at most

@@ -495,7 +495,11 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     Fix: the pins and the forced currents follow the sweep index through B sources, the tester
     pauses once a measurement, and the steps are those in ``trim/README.md``. Ten samples took
     83 CPU s at typ against 168 s, and 158 s at slow_hot against 361 s (``signoff sim ... trim``,
-    extracted core), with every trim figure the same to the printed digit.
+    extracted core), with every trim figure the same to the printed digit. The tester's deck
+    also sets ``noopiter``, so a point that fails from the last solution goes straight to gmin
+    stepping without a further 100 Newton iterations from the junction guesses, which never
+    converged here. One slow_hot sample then took 11.6 against 14.8 CPU s beside it, with the
+    same currents.
 
 46. CPU time of the transient benches
     The eye runs took about a quarter of the CI's CPU time. Most of a run is device evaluation
@@ -507,7 +511,7 @@ that differ from ``signoff/roamod.toml`` as each entry says.
       corner or on the eight typ samples. A 2 ps run at slow_hot took 37 and 36 CPU s against
       44 and 52 s for the same deck beside it.
     * A 4 ps cap in place of 2 ps took about a fifth off the Newton iterations and moved the
-      figures by at most 0.12 points of vertical opening (typ), 0.04 points of crossing,
+      figures by at most 0.12 points of vertical opening (fast_cold), 0.05 points of crossing,
       0.002 UI and 0.014% of amplitude, V_CE and power by less. A 5 ps cap moved the vertical
       opening by 0.23 points at slow_hot for little more gain.
     * Both together took 33 and 27 CPU s against 55 and 50 s beside them, at slow_hot.

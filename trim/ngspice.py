@@ -115,8 +115,10 @@ def deck(header, netlist, driver, fixture, temperature_c=None, supply_v=None, la
     if supply_v is not None:
         lines.append(f".param vdd={supply_v:g}")
 
-    # Shunt every node with 1 Tohm. The extraction leaves each rppd body a net with no DC path.
-    lines += [".options rshunt=1e12",
+    # Shunt every node with 1 Tohm, because the extraction leaves each rppd body a net with no DC path.
+    # A point that fails from the last solution goes straight to gmin stepping, since a further cold
+    # Newton run from the junction guesses never converged here.
+    lines += [".options rshunt=1e12 noopiter",
               f".include {netlist}",
               f".include {driver}",
               f".include {fixture}",

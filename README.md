@@ -28,7 +28,7 @@ reset test, the OpenROAD flow and a planted logic fault) do not apply to it.
 
 ## Results
 
-The figures below come from run R8, the `.ci/run` from a clean clone of commit 6534a7f with
+The figures below come from run R12, the `.ci/run` from a clean clone of commit 9a18c8d with
 an empty HOME. Its `signoff run signoff/roamod.toml` ended in SIGNOFF OPEN (the one failed
 item, dummy tracking, is on the pending list and marked out of reach), and the drawn-block
 configurations ended in SIGNOFF PASS. In every roamod bench the output stage and the tail DAC
@@ -38,18 +38,18 @@ row with its minimum, typical and maximum.
 
 | Figure | Value | View | Run | Limit |
 |---|---|---|---|---|
-| 25 Gb/s vertical eye opening, worst corner | 67.1% (fast_hot), 68.6% at typ | extracted core | R8 | at least 60% |
-| 25 Gb/s horizontal eye opening, worst corner | 0.921 UI (fast_cold) | extracted core | R8 | at least 0.6 UI |
-| Small-signal bandwidth, worst corner | 17.7 GHz (slow_hot) | extracted core | R8 | at least 15 GHz |
-| Modulation after trim, 50 samples | 5.90 to 6.12 mA | extracted core | R8 | 5.82 to 6.18 mA |
-| Low state after trim, 50 samples | 1.37 to 1.59 mA | extracted core | R8 | 1.35 to 1.65 mA |
-| Eye crossing before trim, 8 samples | 49.7 to 53.8% | extracted core | R8 | 45 to 55% |
-| Largest V_CE of the 133 npn13G2 | 1.41 V (fast_hot, rail follower) | extracted core | R8 | at most 1.5 V |
-| Supply power at typ | 121.6 mW | extracted core | R8 | at most 150 mW |
-| Model against transistors, worst | 1.4% modulation, 8.8% rise (slow_hot) | model and extracted core | R8 | at most 10% |
-| Start-up settled error, worst | 0.0003% | extracted core | R8 | at most 0.1% |
-| 32 Gb/s vertical eye opening, worst | 51.6% (slow_hot) | extracted core | R8 | at least 40% (stretch) |
-| Dummy against anode, worst | 0.111 V (slow_cold) | extracted core | R8 | at most 0.1 V (out of reach) |
+| 25 Gb/s vertical eye opening, worst corner | 67.1% (fast_hot), 68.5% at typ | extracted core | R12 | at least 60% |
+| 25 Gb/s horizontal eye opening, worst corner | 0.920 UI (fast_cold) | extracted core | R12 | at least 0.6 UI |
+| Small-signal bandwidth, worst corner | 17.7 GHz (slow_hot) | extracted core | R12 | at least 15 GHz |
+| Modulation after trim, 50 samples | 5.90 to 6.12 mA | extracted core | R12 | 5.82 to 6.18 mA |
+| Low state after trim, 50 samples | 1.37 to 1.59 mA | extracted core | R12 | 1.35 to 1.65 mA |
+| Eye crossing before trim, 8 samples | 49.8 to 53.8% | extracted core | R12 | 45 to 55% |
+| Largest V_CE of the 133 npn13G2 | 1.41 V (fast_hot, rail follower) | extracted core | R12 | at most 1.5 V |
+| Supply power at typ | 121.6 mW | extracted core | R12 | at most 150 mW |
+| Model against transistors, worst | 1.4% modulation, 8.8% rise (slow_hot) | model and extracted core | R12 | at most 10% |
+| Start-up settled error, worst | 0.0003% | extracted core | R12 | at most 0.1% |
+| 32 Gb/s vertical eye opening, worst | 51.5% (slow_hot) | extracted core | R12 | at least 40% (stretch) |
+| Dummy against anode, worst | 0.111 V (slow_cold) | extracted core | R12 | at most 0.1 V (out of reach) |
 
 The trim is done once at 3.3 V and 27 C, with the corner's process models and the sample's
 mismatch, and the codes are then held at the corner's supply and temperature. The dummy
@@ -61,7 +61,7 @@ their floors at the highest codes, and those misses stand in `signoff/pending`.
 
 ### Release check
 
-`signoff run --release` was run on each configuration at the tree of this commit. roamod ended in
+`signoff run --release` was run on each configuration at commit da41324. roamod ended in
 SIGNOFF OPEN: its one failed item, dummy tracking, is unmet and recorded out of reach with three
 attempts (`doc/attempts/`), so the driver is not signed off for release. output_stage and
 tail_dac ended in SIGNOFF PASS. The first release run of roamod ended in SIGNOFF FAIL, because the
@@ -71,7 +71,7 @@ mended before the second run.
 The drawn blocks are signed off on their own by `signoff/output_stage.toml` and
 `signoff/tail_dac.toml`: the kit's DRC, LVS against the schematic, the capacitance extraction,
 and one row each on the block alone at every corner, all from their extracted layouts. Both
-ended in SIGNOFF PASS in run R8, and the planted missing anode via was caught by LVS.
+ended in SIGNOFF PASS in run R12, and the planted missing anode via was caught by LVS.
 
 | Block | Area | Row on the block alone | Worst | Limit |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ ended in SIGNOFF PASS in run R8, and the planted missing anode via was caught by
 
 ![25 Gb/s eye at typ](doc/eye_typ.png)
 
-The eye is drawn by `scripts/plot_eye.tcl` from run R8's typical eye record. The layouts
+The eye is drawn by `scripts/plot_eye.tcl` from run R12's typical eye record. The layouts
 below are drawn by `layout/snapshot.py` (`make doc/output_stage_layout.png
 doc/tail_dac_layout.png`).
 
