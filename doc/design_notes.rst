@@ -394,7 +394,7 @@ that differ from ``signoff/roamod.toml`` as each entry says.
 
     The selft=0 run used a copy of the kit's npn13G2 cards and gave the same currents to six
     digits, so it is not confirmed that the change took. The cause of the cold points is not
-    found, so the half stays open in signoff/pending.
+    found, so the half stays open in signoff/pending. Items 45 to 48 record the later cuts.
 
 37. Model block decks that wrote no results
     The first stage deck read two frequencies from one ``ac lin 2`` sweep, and ngspice gave the
@@ -548,3 +548,19 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     8e-6 relative and every dc figure within 1e-5 V. Over the five corners, run side by side
     with the earlier decks, bias_dac took 70 against 195 CPU s, mod_dac 57 against 135 s and dc
     27 against 101 s. The planted DAC fault is still caught on mod_dnl at 1.087 LSB.
+
+48. CI CPU time after items 45 to 47
+    Run R13, the CI of commit 8f232de from a clean clone, took 41.0 CPU minutes, and the CI of
+    commit a5274a6 started a minute after it from its own clean clone took 72.4, so CI takes 57%
+    of that commit's CPU time. R12 (commit 9a18c8d) took 42.7 against 75.9, 56%. Before items 45
+    to 47, R8 took 56.8 against 67.2. The half is not reached.
+
+    The trim's ngspice runs take 15.4 of R13's 41 minutes, and in a scratch run of the whole
+    roamod configuration 218 of the trim's DC points were solved cold, against the 90 that one
+    cold first point a tester would give. Most of the rest are the two points after a tester's
+    first point, at slow_cold and fast_cold and in the trims at 27 C with ss and ff models, and
+    rising BIAS pins at slow_cold and fast_cold. These were tried on single samples and did not
+    remove the two points after the first: the sweep started at MOD 0, or in the low data state
+    with half steps to the balanced input; the whole trim and corner measurement held in one
+    ngspice process, with the temperature and supply moved before a new sweep; npn13G2
+    self-heating off; and 150 to 400 Newton iterations a point. Their cause is not found.

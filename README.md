@@ -90,15 +90,16 @@ doc/tail_dac_layout.png`).
 
 ### CPU time
 
-Run R8, the whole `.ci/run` (tests, layouts, the three configurations with their eye runs at
+Run R13, the whole `.ci/run` (tests, layouts, the three configurations with their eye runs at
 five corners, eight mismatch samples and three 32 Gb/s corners, 50 trim samples, the model and
-start-up benches at five corners, the other benches and the three planted faults), took 56.8 CPU
-minutes and 15 minutes 4 seconds on 8 cores, so about 30 minutes on 2 cores. It printed 302
-passed, 0 failed. Beside it, at the same time and from a clean clone of its own, the CI of commit
-a5274a6 took 67.2 CPU minutes and 17 minutes 12 seconds, so CI takes 85% of that commit's CPU
-time while it runs the model, start-up and drawn-block checks that commit lacked. The half that
-was aimed at is not reached (`signoff/pending`, design notes item 36). Of R8's time, the trim's
-ngspice runs took 22 CPU minutes and the 16 eye runs about 16.
+start-up benches at five corners, the other benches and the three planted faults), took 41.0 CPU
+minutes and 10 minutes 14 seconds on 8 cores, so about 20 minutes on 2 cores. It printed 301
+passed, 0 failed, and every figure of R12 to the last digit. Beside it, from a clean clone of its
+own started a minute later, the CI of commit a5274a6 took 72.4 CPU minutes and 15 minutes 36
+seconds, so CI takes 57% of that commit's CPU time while it also runs the model, start-up and
+drawn-block checks that commit lacked. R12 beside another a5274a6 run took 42.7 against 75.9 CPU
+minutes, 56%. The half that was aimed at is not reached (`signoff/pending`, design notes item 48).
+Of R13's time the trim's ngspice runs took 15.4 CPU minutes.
 
 ## Running it
 
