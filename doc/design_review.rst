@@ -184,7 +184,10 @@ bench run of the sign-off configuration ``signoff/roamod.toml``.
      - The DAC benches solve the code sweep as one continuation, the trim keeps one ngspice
        process for each set of conditions and measures a corner at the trim conditions on its
        own tester, and the DAC fault reruns the MOD sweep alone (design notes, items 25, 33
-       and 34). CI still takes more than half of the earlier commit's CPU time (item 36).
+       and 34). The trim tester pauses once a measurement, the DAC and dc benches step their
+       codes so that few points are solved cold, and the transient benches use KLU and bypass
+       (items 45 to 47). CI still takes 57% of the earlier commit's CPU time, run R13 beside
+       it (item 48, ``signoff/pending``).
      - The CPU time of CI, measured side by side with the previous commit (README)
 
 Review of the anode replica
