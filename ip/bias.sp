@@ -9,7 +9,7 @@ xreferencer refemitter VSS VSS rppd w=2u l=5.9u
 vprobetail VB refbase 0
 
 * drop the reference collector under the follower base
-xlevel IREF IREF refcollector VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; one V_GS under the follower base, reference V_CE near 0.5 V
+xlevel IREF IREF refcollector VSS sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u   ; one V_GS under the follower base, reference V_CE near the tail units
 
 * drive VB from the reference collector
 xfollower followercollector IREF VB VSS npn13G2 Nx=2   ; 20 mS at 0.5 mA, so VB recovers from a tail step within 0.5 ns
@@ -78,14 +78,26 @@ xcolumnmirror columnmirror columnmirror VDD VDD sg13_hv_pmos w=200u l=0.4u ng=20
 xcolumnsource railref columnmirror VDD VDD sg13_hv_pmos w=200u l=0.4u ng=20 ad=19.5p as=23p pd=215u ps=235u
 
 * column: rail follower, conducting switch, degeneration and tail, each as a replica
-xfollowerreplica railref railref switchreplica VSS npn13G2 Nx=1   ; V_BE of the rail follower
-xswitchreplica switchreplica switchreplica degenreplica VSS npn13G2 Nx=1   ; V_BE of the conducting switch
-xdegenreplica degenreplica tailreplica VSS rppd w=2u l=2.15u      ; R_e/2 drop, rppd so it tracks
-xtailreplica tailreplica VSS VSS rppd w=2u l=3.23u                ; puts the tail node near 0.35 V at MOD 31, typ
+xfollowerreplica railref railref columnmiddle VSS npn13G2 Nx=1   ; V_BE of the rail follower
+
+* switch V_BE plus the tail level, a V_BE multiplier lifted by a PTAT current
+* The level is eps V_BE plus R2 times the Widlar current, whose rise with temperature cancels the
+* V_BE's fall, and both terms are resistor ratios, so the level holds over the resistor corners too.
+xmultiplier columnmiddle multiplierbase columnbottom VSS npn13G2 Nx=1   ; V_BE of the conducting switch, 0.7 mA
+xmultiplierupper columnmiddle multiplierbase VSS rppd w=1u l=6.74u   ; R2, 1.81 kohm
+xmultiplierlower multiplierbase columnbottom VSS rppd w=1u l=16.1u   ; R1, 4.25 kohm, eps 0.43
+xwidlar multiplierbase widlarbase widlaremitter VSS npn13G2 Nx=8   ; eight times the reference diode's area
+xwidlarr widlaremitter VSS VSS rppd w=2u l=4.18u                 ; 580 ohm, near 100 uA at 27 C
+xwidlarreference widlarbase widlarbase VSS VSS npn13G2 Nx=1
+xwidlarsource widlarbase columnmirror VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u   ; 100 uA, a tenth of the column mirror
+
+* degeneration and tail unit drops, rppd so they track the devices they copy
+xdegenreplica columnbottom tailreplica VSS rppd w=2u l=1.54u    ; R_e/2 drop at MOD 31
+xtailreplica tailreplica VSS VSS rppd w=4u l=1.1u               ; a tail unit's 80 mV emitter drop at 0.9 mA
 
 * VTERM, 0.25 V under the column top, so the preamp keeps 0.45 V of V_CE on its wider side
-xtermshift railref VTERM VSS rppd w=2u l=19u                      ; 2.5 kohm at one tail unit, 0.25 V
-xtermdrop VTERM termsink VSS rppd w=1u l=30u                      ; 8 kohm, holds the sink's V_CE near 1.4 V
+xtermshift railref VTERM VSS rppd w=2u l=15.2u                    ; 2.0 kohm at one tail unit, 0.2 V
+xtermdrop VTERM termsink VSS rppd w=1u l=38.2u                    ; 10 kohm, holds the sink's V_CE near 1.2 V
 xtermsink termsink VB termsinkemitter VSS npn13G2 Nx=1            ; tail unit, 100 uA
 xtermsinkr termsinkemitter VSS VSS rppd w=2u l=5.9u
 
@@ -95,12 +107,21 @@ xrailbypass railcollector VSS cap_cmim w=30u l=30u
 xrailfollower railcollector railref VRAIL VSS npn13G2 Nx=8
 xraildecouple VRAIL VSS cap_cmim w=30u l=30u
 
-* VCAS, four anode units into a resistor on VRAIL
-xcascode1 VCAS PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xcascode2 VCAS PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xcascode3 VCAS PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xcascode4 VCAS PG VDD VDD sg13_hv_pmos w=4u l=0.4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xcascodeshift VCAS VRAIL VSS rppd w=2u l=5.46u                    ; 0.41 V over VRAIL, switch V_CE 0.43 V
+* VCAS, a second multiplier over VRAIL and a follower, so the switch V_CE is the same level
+xshiftsource shifttop columnmirror VDD VDD sg13_hv_pmos w=100u l=0.4u ng=10 ad=9.8p as=11.8p pd=107.6u ps=117.6u   ; 500 uA, a half of the column mirror
+xshift shifttop shiftbase VRAIL VSS npn13G2 Nx=1                  ; 200 uA, the follower's density
+xshiftupper shifttop shiftbase VSS rppd w=1u l=4.95u
+xshiftlower shiftbase VRAIL VSS rppd w=1u l=16.1u
+xshiftwidlar shiftwidlarcollector widlarbase shiftwidlaremitter VSS npn13G2 Nx=8
+xshiftwidlardrop shiftbase shiftwidlarcollector VSS rppd w=1u l=46u   ; 12 kohm, 1.2 V at 100 uA, keeps the Widlar under 1.5 V of V_CE
+xshiftwidlarr shiftwidlaremitter VSS VSS rppd w=2u l=4.18u
+xcascodefollower cascodecollector shifttop VCAS VSS npn13G2 Nx=1
+xcascodedrop VDD cascodecollector VSS rppd w=1u l=9.4u            ; 2.5 kohm, 0.5 V at 200 uA, V_CE under 1.5 V at 3.465 V
+xcascodesinkdrop VCAS cascodesinktop VSS rppd w=1u l=13.2u   ; 3.5 kohm, 0.7 V at 200 uA, sink V_CE near 1.2 V
+xcascodesink1 cascodesinktop VB cascodesinkemitter1 VSS npn13G2 Nx=1
+xcascodesink1r cascodesinkemitter1 VSS VSS rppd w=2u l=5.9u
+xcascodesink2 cascodesinktop VB cascodesinkemitter2 VSS npn13G2 Nx=1
+xcascodesink2r cascodesinkemitter2 VSS VSS rppd w=2u l=5.9u
 xcascodedecouple VCAS VSS cap_cmim w=30u l=30u
 
 * estimated wire load

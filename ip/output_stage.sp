@@ -7,10 +7,10 @@ xswitcha mida BA emita VSS npn13G2 Nx=8       ; 0.95 mA per Nx at MOD 31, small 
 xswitchd midd BD emitd VSS npn13G2 Nx=8
 
 * R_e/2 parallel 2C_e per emitter, zero set for the eye
-xdegrab emita TAIL VSS rppd w=20u l=2.3u      ; 33 ohm, 0.27 V at 8 mA, which leaves the tail units 0.25 V at wcs; rppd for a flat zero over temperature
-xdegcab emita TAIL cap_cmim w=25.8u l=25.8u   ; 1.0 pF, R_e C_e 33 ps, 1.6 times the anode's R_L C_L: 2 points more eye at every corner for about 2 dB of peaking
-xdegrdb emitd TAIL VSS rppd w=20u l=2.3u
-xdegcdb emitd TAIL cap_cmim w=25.8u l=25.8u
+xdegrab emita TAIL VSS rppd w=20u l=1.76u      ; 26 ohm, 0.21 V at 8 mA, so the tail units keep 0.4 V under the low-state anode; rppd for a flat zero over temperature
+xdegcab emita TAIL cap_cmim w=30u l=30u       ; 1.36 pF, R_e C_e 35 ps, 1.7 times the anode R_L C_L, for the bandwidth at slow_hot
+xdegrdb emitd TAIL VSS rppd w=20u l=1.76u
+xdegcdb emitd TAIL cap_cmim w=30u l=30u
 
 * common-base cascodes
 xcascodea ANODE VCAS mida VSS npn13G2 Nx=8
