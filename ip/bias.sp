@@ -84,12 +84,12 @@ xfollowerreplica railref railref columnmiddle VSS npn13G2 Nx=1   ; V_BE of the r
 * The level is eps V_BE plus R2 times the Widlar current, whose rise with temperature cancels the
 * V_BE's fall, and both terms are resistor ratios, so the level holds over the resistor corners too.
 xmultiplier columnmiddle multiplierbase columnbottom VSS npn13G2 Nx=1   ; V_BE of the conducting switch, 0.7 mA
-xmultiplierupper columnmiddle multiplierbase VSS rppd w=1u l=6.74u   ; R2, 1.81 kohm
+xmultiplierupper columnmiddle multiplierbase VSS rppd w=1u l=7.35u   ; R2, 1.97 kohm
 xmultiplierlower multiplierbase columnbottom VSS rppd w=1u l=16.1u   ; R1, 4.25 kohm, eps 0.43
 xwidlar multiplierbase widlarbase widlaremitter VSS npn13G2 Nx=8   ; eight times the reference diode's area
 xwidlarr widlaremitter VSS VSS rppd w=2u l=4.18u                 ; 580 ohm, near 100 uA at 27 C
 xwidlarreference widlarbase widlarbase VSS VSS npn13G2 Nx=1
-xwidlarsource widlarbase columnmirror VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u   ; 100 uA, a tenth of the column mirror
+xwidlarsource railref widlarbase VSS rppd w=1u l=65.5u            ; 17 kohm, near 100 uA, so the Widlar's two currents both scale with rppd
 
 * degeneration and tail unit drops, rppd so they track the devices they copy
 xdegenreplica columnbottom tailreplica VSS rppd w=2u l=1.54u    ; R_e/2 drop at MOD 31
@@ -104,24 +104,39 @@ xtermsinkr termsinkemitter VSS VSS rppd w=2u l=5.9u
 * VRAIL follower, carries the preamp's 10 mA
 xraildrop VDD railcollector VSS rppd w=20u l=5.4u                 ; 74 ohm, V_CE 0.8 to 1.35 V over the corners
 xrailbypass railcollector VSS cap_cmim w=30u l=30u
-xrailfollower railcollector railref VRAIL VSS npn13G2 Nx=8
+xrailfollower railcollector railref VRAIL VSS npn13G2 Nx=10   ; about 1 mA per Nx like the column's follower replica, so VRAIL tracks the column
 xraildecouple VRAIL VSS cap_cmim w=30u l=30u
 
-* VCAS, a second multiplier over VRAIL and a follower, so the switch V_CE is the same level
-xshiftsource shifttop columnmirror VDD VDD sg13_hv_pmos w=100u l=0.4u ng=10 ad=9.8p as=11.8p pd=107.6u ps=117.6u   ; 500 uA, a half of the column mirror
-xshift shifttop shiftbase VRAIL VSS npn13G2 Nx=1                  ; 200 uA, the follower's density
-xshiftupper shifttop shiftbase VSS rppd w=1u l=4.95u
-xshiftlower shiftbase VRAIL VSS rppd w=1u l=16.1u
+* VCAS, a second multiplier from a switch-emitter replica, so the switch V_CE is the same level
+xemitterreplica emitterreplicacollector VRAIL emitterreplica VSS npn13G2 Nx=1   ; one V_BE under VRAIL, the switch emitter level
+xemitterreplicadrop VDD emitterreplicacollector VSS rppd w=1u l=7.5u   ; 2 kohm, 0.84 V at 420 uA, V_CE under 1.5 V at 3.465 V
+xemitterreplicasink1 emitterreplica VB emitterreplicasinkemitter1 VSS npn13G2 Nx=1
+xemitterreplicasink1r emitterreplicasinkemitter1 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink2 emitterreplica VB emitterreplicasinkemitter2 VSS npn13G2 Nx=1
+xemitterreplicasink2r emitterreplicasinkemitter2 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink3 emitterreplica VB emitterreplicasinkemitter3 VSS npn13G2 Nx=1
+xemitterreplicasink3r emitterreplicasinkemitter3 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink4 emitterreplica VB emitterreplicasinkemitter4 VSS npn13G2 Nx=1
+xemitterreplicasink4r emitterreplicasinkemitter4 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink5 emitterreplica VB emitterreplicasinkemitter5 VSS npn13G2 Nx=1
+xemitterreplicasink5r emitterreplicasinkemitter5 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink6 emitterreplica VB emitterreplicasinkemitter6 VSS npn13G2 Nx=1
+xemitterreplicasink6r emitterreplicasinkemitter6 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink7 emitterreplica VB emitterreplicasinkemitter7 VSS npn13G2 Nx=1
+xemitterreplicasink7r emitterreplicasinkemitter7 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink8 emitterreplica VB emitterreplicasinkemitter8 VSS npn13G2 Nx=1
+xemitterreplicasink8r emitterreplicasinkemitter8 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink9 emitterreplica VB emitterreplicasinkemitter9 VSS npn13G2 Nx=1
+xemitterreplicasink9r emitterreplicasinkemitter9 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink10 emitterreplica VB emitterreplicasinkemitter10 VSS npn13G2 Nx=1
+xemitterreplicasink10r emitterreplicasinkemitter10 VSS VSS rppd w=2u l=5.9u
+xshiftsource VCAS PG VDD VDD sg13_hv_pmos w=20u l=0.4u ng=10 ad=3.8p as=4.48p pd=23.8u ps=28.16u   ; 700 uA, five anode units, so the cascode base current is a small share
+xshift VCAS shiftbase emitterreplica VSS npn13G2 Nx=1             ; 0.4 mA like the emitter replica, so their V_BE cancel
+xshiftupper VCAS shiftbase VSS rppd w=1u l=4.75u
+xshiftlower shiftbase emitterreplica VSS rppd w=1u l=16.1u
 xshiftwidlar shiftwidlarcollector widlarbase shiftwidlaremitter VSS npn13G2 Nx=8
-xshiftwidlardrop shiftbase shiftwidlarcollector VSS rppd w=1u l=46u   ; 12 kohm, 1.2 V at 100 uA, keeps the Widlar under 1.5 V of V_CE
+xshiftwidlardrop shiftbase shiftwidlarcollector VSS rppd w=1u l=15.2u   ; 4 kohm, 0.4 V at 100 uA
 xshiftwidlarr shiftwidlaremitter VSS VSS rppd w=2u l=4.18u
-xcascodefollower cascodecollector shifttop VCAS VSS npn13G2 Nx=1
-xcascodedrop VDD cascodecollector VSS rppd w=1u l=9.4u            ; 2.5 kohm, 0.5 V at 200 uA, V_CE under 1.5 V at 3.465 V
-xcascodesinkdrop VCAS cascodesinktop VSS rppd w=1u l=13.2u   ; 3.5 kohm, 0.7 V at 200 uA, sink V_CE near 1.2 V
-xcascodesink1 cascodesinktop VB cascodesinkemitter1 VSS npn13G2 Nx=1
-xcascodesink1r cascodesinkemitter1 VSS VSS rppd w=2u l=5.9u
-xcascodesink2 cascodesinktop VB cascodesinkemitter2 VSS npn13G2 Nx=1
-xcascodesink2r cascodesinkemitter2 VSS VSS rppd w=2u l=5.9u
 xcascodedecouple VCAS VSS cap_cmim w=30u l=30u
 
 * estimated wire load
