@@ -30,9 +30,10 @@ build/gds/%.gds: layout/%.py
 doc/output_stage_layout.png: build/gds/output_stage.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@
 
-# regenerate the committed V_CE probes of every npn13G2
+# regenerate the committed V_CE probes of every npn13G2 and of the current-setting ones
 probes:
 	tclsh scripts/npn_probes.tcl benches/npn_save.inc benches/npn_vce.inc
+	tclsh scripts/current_sources.tcl benches/current_sources_save.inc benches/current_sources_vce.inc
 
 # regenerate the committed PRBS7 source file
 prbs:

@@ -94,8 +94,8 @@ proc probes::bindPorts {subcircuits model instance nodes} {
     return $map
 }
 
-# Walk the hierarchy and list every npn13G2 with its collector and emitter
-proc probes::collect {subcircuits name path map} {
+# Walk the hierarchy and list every leaf device with its model and outer nodes
+proc probes::leaves {subcircuits name path map} {
     if {![dict exists $subcircuits $name]} {
         fail "subcircuit $name is not defined"
     }
@@ -103,18 +103,28 @@ proc probes::collect {subcircuits name path map} {
     foreach instance [dict get $subcircuits $name instances] {
         lassign $instance instanceName nodes model
         set outer [lmap node $nodes {nodeName $path $map $node}]
-        if {$model eq "npn13g2"} {
-            if {[llength $outer] != 4} {
-                fail "$path.$instanceName has [llength $outer] nodes, an npn13G2 has 4"
-            }
-            lappend devices [list "$path.$instanceName" [lindex $outer 0] [lindex $outer 2]]
-            continue
-        }
         if {![dict exists $subcircuits $model]} {
+            lappend devices [list "$path.$instanceName" $model $outer]
             continue
         }
         set inner [bindPorts $subcircuits $model "$path.$instanceName" $outer]
-        lappend devices {*}[collect $subcircuits $model "$path.$instanceName" $inner]
+        lappend devices {*}[leaves $subcircuits $model "$path.$instanceName" $inner]
+    }
+    return $devices
+}
+
+# List every npn13G2 with its collector and emitter
+proc probes::collect {subcircuits name path map} {
+    set devices {}
+    foreach leaf [leaves $subcircuits $name $path $map] {
+        lassign $leaf device model outer
+        if {$model ne "npn13g2"} {
+            continue
+        }
+        if {[llength $outer] != 4} {
+            fail "$device has [llength $outer] nodes, an npn13G2 has 4"
+        }
+        lappend devices [list $device [lindex $outer 0] [lindex $outer 2]]
     }
     return $devices
 }

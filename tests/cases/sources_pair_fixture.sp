@@ -1,0 +1,2 @@
+* current source generator case: fixture of the pair
+xdut 0 a b pair
