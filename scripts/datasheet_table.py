@@ -10,44 +10,46 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 
 VIEWS = {"roamod": "extracted core", "output_stage": "extracted", "tail_dac": "extracted"}
 
-# configuration, row, parameter, condition, format, limit, and the view where it is not the configuration's
+# configuration, row, parameter, condition, format, limits, and the view where it is not the configuration's
+# The limits are the least and greatest value the row allows, as written in its configuration, and a note.
 ROWS = [
-    ("roamod", "eye_vertical", "Vertical eye opening, 25 Gb/s PRBS7", "nominal codes", "{:.1f}", "at least 60"),
-    ("roamod", "eye_horizontal", "Horizontal eye opening, 25 Gb/s", "nominal codes", "{:.3f}", "at least 0.6"),
-    ("roamod", "eye_amplitude", "Modulation amplitude in the eye", "nominal codes", "{:.2f}", "5.4 to 6.6"),
-    ("roamod", "crossing", "Eye crossing, before trim", "typ, 8 mismatch samples", "{:.1f}", "45 to 55"),
-    ("roamod", "vce_max", "Largest V_CE of the 133 npn13G2", "25 Gb/s eye run", "{:.3f}", "at most 1.5"),
-    ("roamod", "power", "Supply power", "typ, nominal codes", "{:.1f}", "at most 150"),
+    ("roamod", "eye_vertical", "Vertical eye opening, 25 Gb/s PRBS7", "nominal codes", "{:.1f}", ("60", None)),
+    ("roamod", "eye_horizontal", "Horizontal eye opening, 25 Gb/s", "nominal codes", "{:.3f}", ("0.6", None)),
+    ("roamod", "eye_amplitude", "Modulation amplitude in the eye", "nominal codes", "{:.2f}", ("5.4", "6.6")),
+    ("roamod", "crossing", "Eye crossing, before trim", "typ, 8 mismatch samples", "{:.1f}", ("45", "55")),
+    ("roamod", "vce_max", "Largest V_CE of the 133 npn13G2", "25 Gb/s eye run", "{:.3f}", (None, "1.5")),
+    ("roamod", "power", "Supply power", "typ, nominal codes", "{:.1f}", (None, "150")),
     ("roamod", "bandwidth", "Small-signal bandwidth, input to VCSEL current", "nominal codes", "{:.1f}",
-     "at least 15"),
+     ("15", None)),
     ("roamod", "mod_untrimmed", "Modulation current before trim", "MOD 15 BIAS 8, 10 samples a corner",
-     "{:.3f}", "printed only"),
-    ("roamod", "mod_trimmed", "Modulation current after trim", "10 samples a corner", "{:.3f}", "5.82 to 6.18"),
-    ("roamod", "low_trimmed", "Low-state current after trim", "10 samples a corner", "{:.3f}", "1.35 to 1.65"),
+     "{:.3f}", (None, None)),
+    ("roamod", "mod_trimmed", "Modulation current after trim", "10 samples a corner", "{:.3f}", ("5.82", "6.18")),
+    ("roamod", "low_trimmed", "Low-state current after trim", "10 samples a corner", "{:.3f}", ("1.35", "1.65")),
     ("roamod", "eye32_vertical", "Vertical eye opening, 32 Gb/s PRBS7", "typ, slow_cold, slow_hot", "{:.1f}",
-     "at least 40 (stretch)"),
+     ("40", None, "stretch")),
     ("roamod", "return_loss", "Differential input return loss, 10 MHz to 15 GHz", "worst frequency", "{:.1f}",
-     "at most -10 (stretch)"),
-    ("roamod", "bias_loop_pm", "Phase margin of the bias loops", "MOD 0 and MOD 31", "{:.1f}", "at least 60"),
-    ("roamod", "mod_dnl", "MOD DAC DNL", "every code", "{:.3f}", "at most 0.5"),
-    ("roamod", "bias_dnl", "BIAS DAC DNL", "every code", "{:.3f}", "at most 0.5"),
+     (None, "-10", "stretch")),
+    ("roamod", "bias_loop_pm", "Phase margin of the bias loops", "MOD 0 and MOD 31", "{:.1f}", ("60", None)),
+    ("roamod", "mod_dnl", "MOD DAC DNL", "every code", "{:.3f}", (None, "0.5")),
+    ("roamod", "bias_dnl", "BIAS DAC DNL", "every code", "{:.3f}", (None, "0.5")),
     ("roamod", "cascode_headroom", "Output cascode V_CE", "MOD 15 and 31, both states", "{:.3f}",
-     "at least 0.45"),
+     ("0.45", None)),
     ("roamod", "switch_headroom", "Conducting switch V_CE", "MOD 15 and 31, both states", "{:.3f}",
-     "at least 0.40"),
-    ("roamod", "tail_headroom", "Tail unit and replica adder V_CE", "MOD 15 and 31, both states", "{:.3f}",
-     "at least 0.25"),
+     ("0.40", None)),
+    ("roamod", "tail_headroom", "V_CE of every current-setting npn13G2",
+     "MOD 0 and 31 with BIAS 0 and 15 but MOD 31 BIAS 0, and nominal codes, both states", "{:.3f}",
+     ("0.40", None)),
     ("roamod", "dummy_tracking", "Dummy against anode at equal current", "MOD 15 and 31, both states", "{:.3f}",
-     "at most 0.1 (out of reach)"),
+     (None, "0.1", "out of reach")),
     ("roamod", "startup", "Settled error after a 1 us supply ramp", "VCSEL and supply current", "{:.4f}",
-     "at most 0.1"),
+     (None, "0.1")),
     ("roamod", "model_mod", "Model against transistors, modulation current", "short PRBS7 record", "{:.2f}",
-     "at most 10", "model and extracted core"),
+     (None, "10"), "model and extracted core"),
     ("roamod", "model_rise", "Model against transistors, 20 to 80% rise time", "short PRBS7 record", "{:.2f}",
-     "at most 10", "model and extracted core"),
+     (None, "10"), "model and extracted core"),
     ("output_stage", "stage_bandwidth", "Output stage bandwidth, block alone", "switch bases to VCSEL current",
-     "{:.1f}", "at least 15"),
-    ("tail_dac", "tail_nominal", "Tail current at MOD 15, block alone", "", "{:.3f}", "5.1 to 7.2"),
+     "{:.1f}", ("15", None)),
+    ("tail_dac", "tail_nominal", "Tail current at MOD 15, block alone", "", "{:.3f}", ("5.1", "7.2")),
 ]
 
 
@@ -96,21 +98,68 @@ def summary(entries):
     return least, typical[0] if typical else None, greatest
 
 
+def limit_text(limits):
+    """Return a row's limits as words, such as at least 0.40 or 45 to 55."""
+    least, greatest, *note = limits
+    if least is not None and greatest is not None:
+        text = f"{least} to {greatest}"
+    elif least is not None:
+        text = f"at least {least}"
+    elif greatest is not None:
+        text = f"at most {greatest}"
+    else:
+        text = "printed only"
+    return f"{text} ({note[0]})" if note else text
+
+
+def margin(least, greatest, limits):
+    """Return the distance from the worst figure to its nearest limit, and that limit, or None.
+
+    The distance is positive inside the limits and negative outside them.
+    """
+    low, high = limits[:2]
+    distances = []
+    if low is not None:
+        distances.append((least - float(low), float(low)))
+    if high is not None:
+        distances.append((float(high) - greatest, float(high)))
+    if not distances:
+        return None
+    return min(distances, key=lambda distance: distance[0])
+
+
+def margin_text(entries, limits, number):
+    """Return the margin cell of a row's figures, in the row's unit and as a share of the limit."""
+    if not entries:
+        return "not run"
+    least, _, greatest = summary(entries)
+    found = margin(least[1], greatest[1], limits)
+    if found is None:
+        return "no limit"
+    distance, limit = found
+    text = number.replace("{:", "{:+").format(distance)
+    if limit == 0:
+        return text
+    return f"{text} ({distance / abs(limit):+.1%})"
+
+
 def table(configurations, pending, run):
     """The list-table text of every row, or raise TableError for a row with no figure."""
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 26 20 9 9 9 6 14 10 6", "",
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 24 20 9 9 9 6 12 12 10 6", "",
              "   * - Parameter", "     - Condition", "     - Min", "     - Typ", "     - Max", "     - Unit",
-             "     - Limit", "     - View", "     - Run"]
-    for configuration, row, parameter, condition, number, limit, *view in ROWS:
+             "     - Limit", "     - Margin", "     - View", "     - Run"]
+    for configuration, row, parameter, condition, number, limits, *view in ROWS:
         entries = configurations.get(configuration, {}).get(row)
         if not entries:
             if (configuration, row) not in pending:
                 raise TableError(f"row {row} of {configuration} has no figure and is not pending")
-            cells = ["not measured", "", "", "", limit, "pending", ""]
+            cells = ["not measured", "", "", "", limit_text(limits), margin_text(entries, limits, number),
+                     "pending", ""]
         else:
             least, typical, greatest = summary(entries)
             cells = [f"{number.format(least[1])} ({least[0]})", number.format(typical[1]) if typical else "",
-                     f"{number.format(greatest[1])} ({greatest[0]})", least[2], limit, (view or [VIEWS[configuration]])[0], run]
+                     f"{number.format(greatest[1])} ({greatest[0]})", least[2], limit_text(limits),
+                     margin_text(entries, limits, number), (view or [VIEWS[configuration]])[0], run]
         lines += [f"   * - {parameter}", f"     - {condition}"] + [f"     - {cell}".rstrip() for cell in cells]
     return "\n".join(lines) + "\n"
 
