@@ -7,8 +7,8 @@ roamod operating points and headroom
 * converge from the last solution. The one step that turns bits on takes MOD from 0 to 15 at once,
 * which converged at every corner where MOD0 or MOD3 turning on alone did not. The data moves in half
 * steps of the forced current, each level held for two places.
-* MOD 31 with BIAS 0 is left out: it asks for about 8 mA of modulation with the replica against a
-* 6.44 mA high state, so the shunt saturates and no VCSEL current flows in the low state.
+* MOD 31 with BIAS 0 is left out, because it asks for about 8 mA of modulation with the replica
+* against a 6.44 mA high state. The shunt saturates there and no VCSEL current flows in the low state.
 *
 *   place   0    8    12   20   28   36   40   48
 *   MOD     31   31   0    0    15   15   0    0
@@ -24,7 +24,7 @@ roamod operating points and headroom
 .include benches/current_sources_save.inc
 
 .control
-save v(anode) i(vlaser) v(inp) v(inn) v(mod4) v(mod3) v(mod2) v(mod1) v(mod0) v(bias3) v(bias2) v(bias1) v(bias0)
+save v(vdd) v(anode) i(vlaser) v(inp) v(inn) v(mod4) v(mod3) v(mod2) v(mod1) v(mod0) v(bias3) v(bias2) v(bias1) v(bias0)
 save v(xdut.dummy) v(xdut.tail) v(xdut.xoutput.mida) v(xdut.xoutput.midd) v(xdut.xoutput.emita) v(xdut.xoutput.emitd)
 
 let cascode_vce_min_v = 10
@@ -110,7 +110,7 @@ end
 
 .control
 * name the device, codes and state that set the least V_CE
-let half = v(mod4)[0]/2
+let half = v(vdd)[0]/2
 foreach place 0 8 12 20 28 36 40 48
   let mod_code = 16*(v(mod4)[$place] gt half) + 8*(v(mod3)[$place] gt half) + 4*(v(mod2)[$place] gt half) + 2*(v(mod1)[$place] gt half) + (v(mod0)[$place] gt half)
   let bias_code = 8*(v(bias3)[$place] gt half) + 4*(v(bias2)[$place] gt half) + 2*(v(bias1)[$place] gt half) + (v(bias0)[$place] gt half)
