@@ -109,7 +109,7 @@ xraildecouple VRAIL VSS cap_cmim w=30u l=30u
 
 * VCAS, a second multiplier from a switch-emitter replica, so the switch V_CE is the same level
 xemitterreplica emitterreplicacollector VRAIL emitterreplica VSS npn13G2 Nx=1   ; one V_BE under VRAIL, the switch emitter level
-xemitterreplicadrop VDD emitterreplicacollector VSS rppd w=1u l=7.5u   ; 2 kohm, 0.84 V at 420 uA, V_CE under 1.5 V at 3.465 V
+xemitterreplicadrop VDD emitterreplicacollector VSS rppd w=1u l=13.2u   ; 3.5 kohm, 1.4 V at 0.4 mA, V_CE 0.95 to 1.3 V over the corners
 xemitterreplicasink1 emitterreplica VB emitterreplicasinkemitter1 VSS npn13G2 Nx=1
 xemitterreplicasink1r emitterreplicasinkemitter1 VSS VSS rppd w=2u l=5.9u
 xemitterreplicasink2 emitterreplica VB emitterreplicasinkemitter2 VSS npn13G2 Nx=1
