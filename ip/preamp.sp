@@ -4,16 +4,27 @@
 
 * loads to the rail at the switch-base high level
 xloadp VRAIL OUTP VSS rppd w=10u l=1.65u      ; 50 ohm, 0.5 V swing at 10 mA, so 0.45 V steered at 85 C
-xloadn VRAIL OUTN VSS rppd w=10u l=2.1u       ; 62 ohm on the shunt side's base
+xloadn VRAIL OUTN VSS rppd w=10u l=1.99u      ; 59 ohm on the shunt side's base, crossing centred over the corners
 
-* The shunt switch sees the wider swing, so it turns off earlier and on later.
-* That lifts the eye crossing from 46.5% to about 50% against the anode's slower rise.
+* The shunt switch sees the wider swing, so it turns off earlier and on later. That lifts the
+* eye crossing against the anode's slower rise, by 0.25 points per ohm of skew at fast_cold and
+* 0.34 at slow_hot.
 
-* degenerated pair, OUTP follows INP
-xpairp OUTN INP emitp VSS npn13G2 Nx=10       ; low r_e and r_b, so 150 mV steers 95% of the tail
-xpairn OUTP INN emitn VSS npn13G2 Nx=10
-xdegp emitp common VSS rsil w=4u l=1.6u       ; 5 ohm, more would cost steering; rsil, since rppd can't be drawn this short
-xdegn emitn common VSS rsil w=4u l=1.6u
+* pair, OUTP follows INP
+* Each npn13G2 draws its own 10% area mismatch whatever its Nx, so five devices a side average
+* the pair's offset down by the square root of five. Every millivolt of offset moves the crossing
+* by about 0.2 points. No emitter resistors: they widened the pair's linear range, which made the
+* crossing follow the offset more.
+xpairp1 OUTN INP common VSS npn13G2 Nx=2
+xpairp2 OUTN INP common VSS npn13G2 Nx=2
+xpairp3 OUTN INP common VSS npn13G2 Nx=2
+xpairp4 OUTN INP common VSS npn13G2 Nx=2
+xpairp5 OUTN INP common VSS npn13G2 Nx=2
+xpairn1 OUTP INN common VSS npn13G2 Nx=2
+xpairn2 OUTP INN common VSS npn13G2 Nx=2
+xpairn3 OUTP INN common VSS npn13G2 Nx=2
+xpairn4 OUTP INN common VSS npn13G2 Nx=2
+xpairn5 OUTP INN common VSS npn13G2 Nx=2
 
 * tail, ten Nx=10 devices at the tail unit's density
 xtail1 common VB tail1 VSS npn13G2 Nx=10

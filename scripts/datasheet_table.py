@@ -16,7 +16,7 @@ ROWS = [
     ("roamod", "eye_horizontal", "Horizontal eye opening, 25 Gb/s", "nominal codes", "{:.3f}", "at least 0.6"),
     ("roamod", "eye_amplitude", "Modulation amplitude in the eye", "nominal codes", "{:.2f}", "5.4 to 6.6"),
     ("roamod", "crossing", "Eye crossing, before trim", "typ, 8 mismatch samples", "{:.1f}", "45 to 55"),
-    ("roamod", "vce_max", "Largest V_CE of the 133 npn13G2", "25 Gb/s eye run", "{:.3f}", "at most 1.5"),
+    ("roamod", "vce_max", "Largest V_CE of the 141 npn13G2", "25 Gb/s eye run", "{:.3f}", "at most 1.5"),
     ("roamod", "power", "Supply power", "typ, nominal codes", "{:.1f}", "at most 150"),
     ("roamod", "bandwidth", "Small-signal bandwidth, input to VCSEL current", "nominal codes", "{:.1f}",
      "at least 15"),
