@@ -20,7 +20,9 @@ xboard sourcep sourcen inp inn board
 * the rows' figures by at most 0.12 points of vertical opening, 0.05 points of crossing, 0.002 UI
 * and 0.014% of amplitude, while KLU and bypass alone changed no printed digit. The 2 ps cap read
 * within 0.16 points of a 0.5 ps one at typ.
-.options method=gear reltol=1e-4 rshunt=1e12 klu bypass=1
+* Raise gmin to 1e-10. With KLU and bypass together, the operating point of an occasional
+* mismatch sample fails every stepping method, while either alone or both with this gmin solve it.
+.options method=gear reltol=1e-4 rshunt=1e12 klu bypass=1 gmin=1e-10
 .tran 4p {tstop}
 
 .include benches/npn_save.inc
