@@ -105,3 +105,21 @@ datasheet:
 	python3 scripts/datasheet_table.py --run $(DATASHEET_RUN) --part trim > doc/datasheet_trim.rst.new
 	mv doc/datasheet_table.rst.new doc/datasheet_table.rst
 	mv doc/datasheet_trim.rst.new doc/datasheet_trim.rst
+
+# mismatch spread of the crossing and the trim at their worst corners, outside CI
+MISMATCH_OUT ?= build/datasheet/mismatch
+MISMATCH_SAMPLES ?= 100
+MISMATCH_JOBS ?= 3
+MISMATCH_EYE_CORNER := slow_hot
+MISMATCH_TRIM_CORNER := slow_cold
+
+.PHONY: mismatch
+mismatch:
+	$(SIGNOFF) sim datasheet/mismatch.toml eye --corner $(MISMATCH_EYE_CORNER) --samples $(MISMATCH_SAMPLES) \
+	    -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)/eye
+	$(SIGNOFF) sim datasheet/mismatch.toml trim --corner $(MISMATCH_TRIM_CORNER) --samples $(MISMATCH_SAMPLES) \
+	    -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)/trim
+	python3 scripts/mismatch_stats.py --config datasheet/mismatch.toml --samples $(MISMATCH_SAMPLES) \
+	    $(MISMATCH_OUT)/eye/spec/values.csv $(MISMATCH_OUT)/trim/spec/values.csv > $(MISMATCH_OUT)/statistics.rst.new
+	mv $(MISMATCH_OUT)/statistics.rst.new $(MISMATCH_OUT)/statistics.rst
+	cat $(MISMATCH_OUT)/statistics.rst
