@@ -23,14 +23,25 @@ SMALL_PMOS = {"w": "1u", "l": "0.4u", "ng": 1}
 # array pitch and rails, um
 PITCH_X = 10.0
 PITCH_Y = 8.4
-RAIL_OFFSET = -3.975
-RAIL_HALF = 0.275
+RAIL_OFFSET = -4.15
+RAIL_HALF = 0.45
 TAIL_STRIP = (1.5, 2.5)
-TRACK_Y = {"base0": -4.2, "base1": -3.4, "base2": -2.6, "base3": -1.8, "base4": -1.0, "VB": -0.2}
+TRACK_Y = {"base0": -3.4, "base1": -2.6, "base2": -1.8, "base3": -1.0, "base4": -0.2, "VB": 0.6}
 TRACK_HALF = 0.2
 STRAP_X = {"VB": -7.0, "base4": -8.6, "base3": -10.2, "base2": -11.8, "base1": -13.4, "base0": -15.0}
 STRAP_HALF = 0.4
 TAIL_STRAP = (129.0, 134.0)
+
+# VSS grid: a via bar up every rail, Metal5 bars over them, Metal5 and TopMetal1 straps over the feet
+BAR_OFFSET = -4.2
+BAR_HALF = 1.0
+TOP_BAR_HALF = 2.45
+BUS_BOTTOM = -12.5
+BUS_TOP = -3.25
+GROUND_STRAP_X = 4.9
+GROUND_STRAP_HALF = 2.5
+TOP_STRAP_HALF = 3.2
+VIA_BLOCK_PITCH = PITCH_X / 7
 
 # Keep the resistor's EXTBlock 0.31 um clear of the npn's pSD ring (EXTB.c).
 RESISTOR_X = 3.9
@@ -53,10 +64,12 @@ BASE_NET = {"A": "VB", "4": "base4", "3": "base3", "2": "base2", "1": "base1", "
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "pSD": (14, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-PIN_LAYERS = {"Metal1": (8, 2), "Metal3": (30, 2), "Metal5": (67, 2)}
+PIN_LAYERS = {"Metal1": (8, 2), "Metal3": (30, 2), "Metal5": (67, 2), "TopMetal2": (134, 2)}
 EMITTER_TEXT = (10, 0)
 
 
@@ -143,8 +156,7 @@ def draw_unit(drawing, kind, x, y):
         drawing.box("Metal1", x - 0.4, y + 1.01, x + 0.4, upper_rail)
         drawing.box("Metal1", x - 0.4, rail_top - 0.05, x + 0.4, y - 1.02)
         drawing.box("Metal1", pin_left, y + 3.13, pin_right, upper_rail)
-        drawing.box("Metal2", resistor_x - 0.3, y + RAIL_OFFSET - 0.2, resistor_x + 0.3, y + 0.3)
-        drawing.via("Metal1", "Metal2", resistor_x, y + RAIL_OFFSET, 2, 1)
+        drawing.box("Metal2", resistor_x - 0.3, y + BAR_OFFSET, resistor_x + 0.3, y + 0.3)
         return
 
     # join the emitter path to the resistor head
@@ -222,6 +234,64 @@ def draw_array(drawing, cells):
             track = y + TRACK_Y[net]
             drawing.box("Metal4", STRAP_X[net] - 0.4, track - TRACK_HALF, last + 0.3, track + TRACK_HALF)
             drawing.via("Metal4", "Metal5", STRAP_X[net], track)
+
+
+def draw_ground(drawing):
+    rows = len(PLACEMENT) + 2
+    columns = len(PLACEMENT[0]) + 2
+    left = -4.6
+    right = (columns - 1) * PITCH_X + 7.0
+    bottom = BAR_OFFSET - BAR_HALF
+    top = rows * PITCH_Y + BAR_OFFSET + BAR_HALF
+
+    # Stack every rail up to a Metal5 bar through short via blocks, the same in every column.
+    # Magic lumps a merged via array into one contact at one point, so one long array would
+    # feed every foot from that point.
+    for row in range(rows + 1):
+        y = row * PITCH_Y + BAR_OFFSET
+        for column in range(columns):
+            for block in range(-3, 4):
+                x = round(column * PITCH_X + GROUND_STRAP_X + block * VIA_BLOCK_PITCH, 2)
+                if left + 0.6 < x < right - 0.6:
+                    drawing.place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
+                                                "vn_columns": 3, "vn_rows": 2}, x, y)
+        drawing.box("Metal5", left, y - BAR_HALF, right, y + BAR_HALF)
+
+    # strap the bars over the feet in Metal5, with a TopVia1 block at every rail
+    for column in range(columns):
+        x = column * PITCH_X + GROUND_STRAP_X
+        drawing.box("Metal5", x - GROUND_STRAP_HALF, bottom, x + GROUND_STRAP_HALF, top)
+        for row in range(rows + 1):
+            drawing.place("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1",
+                                        "vt1_columns": 5, "vt1_rows": 2}, x, row * PITCH_Y + BAR_OFFSET)
+
+    # Run TopMetal1 and TopMetal2 straps down to a bus under the array, and tie the rows across
+    # in TopMetal2. The bus keeps 5 um from the first bar, as a TopMetal2 line over 5 um wide must.
+    bus_left = GROUND_STRAP_X - TOP_STRAP_HALF
+    for column in range(columns):
+        x = column * PITCH_X + GROUND_STRAP_X
+        drawing.box("TopMetal1", x - TOP_STRAP_HALF, BUS_BOTTOM, x + TOP_STRAP_HALF, top)
+        drawing.box("TopMetal2", x - TOP_BAR_HALF, BUS_BOTTOM, x + TOP_BAR_HALF, top)
+        for row in range(1, rows + 1):
+            drawing.place("via_stack", {"b_layer": "TopMetal1", "t_layer": "TopMetal2",
+                                        "vt2_columns": 2, "vt2_rows": 2}, x, row * PITCH_Y + BAR_OFFSET)
+    for row in range(1, rows + 1):
+        y = row * PITCH_Y + BAR_OFFSET
+        drawing.box("TopMetal2", bus_left, y - TOP_BAR_HALF, x + TOP_STRAP_HALF, y + TOP_BAR_HALF)
+    for metal in ("TopMetal1", "TopMetal2"):
+        drawing.box(metal, bus_left, BUS_BOTTOM, x + TOP_STRAP_HALF, BUS_TOP)
+    bus_y = (BUS_BOTTOM + BUS_TOP) / 2
+    for block in range(2 * columns - 1):
+        drawing.place("via_stack", {"b_layer": "TopMetal1", "t_layer": "TopMetal2",
+                                    "vt2_columns": 2, "vt2_rows": 3},
+                      GROUND_STRAP_X + block * PITCH_X / 2, bus_y)
+
+    # Pin VSS along the bus and the tops of the straps, the middle of the bus first. The
+    # extraction keeps only the first pin of a net as its port.
+    order = sorted(range(columns), key=lambda column: abs(column - (columns - 1) / 2))
+    for y in (bus_y, top - 1.5):
+        for column in order:
+            drawing.label("TopMetal2", "VSS", column * PITCH_X + GROUND_STRAP_X, y, 1.5)
 
 
 def draw_switches(drawing):
@@ -317,7 +387,6 @@ def draw_switches(drawing):
         drawing.place("ntap1", {"w": "1u", "l": "0.78u"}, 0.5 + 5.0 * tap, vdd_rail - 0.39)
     drawing.box("NWell", -0.5, row_y + 3.38, right + 0.8, vdd_rail + 1.1)
     drawing.box("ThickGateOx", -0.5, row_y - 0.6, right + 0.8, vdd_rail + 1.1)
-    drawing.label("Metal1", "VSS", left + 0.4, vss_rail, 0.25)
     drawing.label("Metal1", "VDD", 0.5, vdd_rail, 0.25)
     return min(channel.values()) - 0.5
 
@@ -338,13 +407,16 @@ def main():
     print("tail_dac: drawing the unit array")
     draw_array(drawing, cells)
 
+    print("tail_dac: drawing the VSS grid")
+    draw_ground(drawing)
+
     print("tail_dac: drawing the switches")
     bottom = draw_switches(drawing)
 
     # run the base and VB straps from the switches to the top row
     rows = len(PLACEMENT) + 2
     for net, x in STRAP_X.items():
-        drawing.box("Metal5", x - STRAP_HALF, bottom, x + STRAP_HALF, (rows - 2) * PITCH_Y + 0.4)
+        drawing.box("Metal5", x - STRAP_HALF, bottom, x + STRAP_HALF, (rows - 2) * PITCH_Y + TRACK_Y["VB"] + 0.4)
     drawing.label("Metal5", "VB", STRAP_X["VB"], (rows - 2) * PITCH_Y, 0.3)
 
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
