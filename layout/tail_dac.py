@@ -32,7 +32,7 @@ STRAP_X = {"VB": -7.0, "base4": -8.6, "base3": -10.2, "base2": -11.8, "base1": -
 STRAP_HALF = 0.4
 TAIL_STRAP = (129.0, 134.0)
 
-# VSS grid: a via bar up every rail, Metal5 bars over them, Metal5 and TopMetal1 straps over the feet
+# VSS grid over the rails and feet, and its bus under the array
 BAR_OFFSET = -4.2
 BAR_HALF = 1.0
 TOP_BAR_HALF = 2.45
@@ -64,9 +64,8 @@ BASE_NET = {"A": "VB", "4": "base4", "3": "base3", "2": "base2", "1": "base1", "
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "pSD": (14, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 PIN_LAYERS = {"Metal1": (8, 2), "Metal3": (30, 2), "Metal5": (67, 2), "TopMetal2": (134, 2)}
@@ -263,11 +262,13 @@ def draw_ground(drawing):
         drawing.box("Metal5", x - GROUND_STRAP_HALF, bottom, x + GROUND_STRAP_HALF, top)
         for row in range(rows + 1):
             drawing.place("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1",
-                                        "vt1_columns": 5, "vt1_rows": 2}, x, row * PITCH_Y + BAR_OFFSET)
+                                        "vt1_columns": 5, "vt1_rows": 2},
+                          x, row * PITCH_Y + BAR_OFFSET)
 
     # Run TopMetal1 and TopMetal2 straps down to a bus under the array, and tie the rows across
     # in TopMetal2. The bus keeps 5 um from the first bar, as a TopMetal2 line over 5 um wide must.
     bus_left = GROUND_STRAP_X - TOP_STRAP_HALF
+    bus_right = (columns - 1) * PITCH_X + GROUND_STRAP_X + TOP_STRAP_HALF
     for column in range(columns):
         x = column * PITCH_X + GROUND_STRAP_X
         drawing.box("TopMetal1", x - TOP_STRAP_HALF, BUS_BOTTOM, x + TOP_STRAP_HALF, top)
@@ -277,9 +278,9 @@ def draw_ground(drawing):
                                         "vt2_columns": 2, "vt2_rows": 2}, x, row * PITCH_Y + BAR_OFFSET)
     for row in range(1, rows + 1):
         y = row * PITCH_Y + BAR_OFFSET
-        drawing.box("TopMetal2", bus_left, y - TOP_BAR_HALF, x + TOP_STRAP_HALF, y + TOP_BAR_HALF)
+        drawing.box("TopMetal2", bus_left, y - TOP_BAR_HALF, bus_right, y + TOP_BAR_HALF)
     for metal in ("TopMetal1", "TopMetal2"):
-        drawing.box(metal, bus_left, BUS_BOTTOM, x + TOP_STRAP_HALF, BUS_TOP)
+        drawing.box(metal, bus_left, BUS_BOTTOM, bus_right, BUS_TOP)
     bus_y = (BUS_BOTTOM + BUS_TOP) / 2
     for block in range(2 * columns - 1):
         drawing.place("via_stack", {"b_layer": "TopMetal1", "t_layer": "TopMetal2",
@@ -416,7 +417,8 @@ def main():
     # run the base and VB straps from the switches to the top row
     rows = len(PLACEMENT) + 2
     for net, x in STRAP_X.items():
-        drawing.box("Metal5", x - STRAP_HALF, bottom, x + STRAP_HALF, (rows - 2) * PITCH_Y + TRACK_Y["VB"] + 0.4)
+        strap_top = (rows - 2) * PITCH_Y + TRACK_Y["VB"] + 0.4
+        drawing.box("Metal5", x - STRAP_HALF, bottom, x + STRAP_HALF, strap_top)
     drawing.label("Metal5", "VB", STRAP_X["VB"], (rows - 2) * PITCH_Y, 0.3)
 
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
