@@ -4,7 +4,7 @@
 
 * copy IREF into a tail unit
 xreference refcollector refbase refemitter VSS npn13G2 Nx=1   ; exact copy of a tail DAC unit
-xreferencer refemitter VSS VSS rppd w=2u l=5.9u
+xreferencer refemitter VSS VSS rppd w=2u l=4.36u
 * loop-gain probe, 0 V, used by the stability bench only
 vprobetail VB refbase 0
 
@@ -18,15 +18,15 @@ xfollowerbypass followercollector VSS cap_cmim w=26u l=26u
 
 * bias the follower with five diode-connected units, 500 uA whatever the load on VB
 xfollowersink1 VB VB followersink1 VSS npn13G2 Nx=1
-xfollowersink1r followersink1 VSS VSS rppd w=2u l=5.9u
+xfollowersink1r followersink1 VSS VSS rppd w=2u l=4.36u
 xfollowersink2 VB VB followersink2 VSS npn13G2 Nx=1
-xfollowersink2r followersink2 VSS VSS rppd w=2u l=5.9u
+xfollowersink2r followersink2 VSS VSS rppd w=2u l=4.36u
 xfollowersink3 VB VB followersink3 VSS npn13G2 Nx=1
-xfollowersink3r followersink3 VSS VSS rppd w=2u l=5.9u
+xfollowersink3r followersink3 VSS VSS rppd w=2u l=4.36u
 xfollowersink4 VB VB followersink4 VSS npn13G2 Nx=1
-xfollowersink4r followersink4 VSS VSS rppd w=2u l=5.9u
+xfollowersink4r followersink4 VSS VSS rppd w=2u l=4.36u
 xfollowersink5 VB VB followersink5 VSS npn13G2 Nx=1
-xfollowersink5r followersink5 VSS VSS rppd w=2u l=5.9u
+xfollowersink5r followersink5 VSS VSS rppd w=2u l=4.36u
 
 * clamp IREF one threshold above VDD
 * The bench's ideal IREF would otherwise drive this node without limit while the loop is open, which stalls the operating point.
@@ -38,19 +38,19 @@ xdecouple VB VSS cap_cmim w=70u l=70u   ; 7.35 pF, 86 degrees of margin in the s
 
 * sink 700 uA for the PMOS reference
 xgatesink1 gatesink VB gatesinkemitter1 VSS npn13G2 Nx=1
-xgatesink1r gatesinkemitter1 VSS VSS rppd w=2u l=5.9u
+xgatesink1r gatesinkemitter1 VSS VSS rppd w=2u l=4.36u
 xgatesink2 gatesink VB gatesinkemitter2 VSS npn13G2 Nx=1
-xgatesink2r gatesinkemitter2 VSS VSS rppd w=2u l=5.9u
+xgatesink2r gatesinkemitter2 VSS VSS rppd w=2u l=4.36u
 xgatesink3 gatesink VB gatesinkemitter3 VSS npn13G2 Nx=1
-xgatesink3r gatesinkemitter3 VSS VSS rppd w=2u l=5.9u
+xgatesink3r gatesinkemitter3 VSS VSS rppd w=2u l=4.36u
 xgatesink4 gatesink VB gatesinkemitter4 VSS npn13G2 Nx=1
-xgatesink4r gatesinkemitter4 VSS VSS rppd w=2u l=5.9u
+xgatesink4r gatesinkemitter4 VSS VSS rppd w=2u l=4.36u
 xgatesink5 gatesink VB gatesinkemitter5 VSS npn13G2 Nx=1
-xgatesink5r gatesinkemitter5 VSS VSS rppd w=2u l=5.9u
+xgatesink5r gatesinkemitter5 VSS VSS rppd w=2u l=4.36u
 xgatesink6 gatesink VB gatesinkemitter6 VSS npn13G2 Nx=1
-xgatesink6r gatesinkemitter6 VSS VSS rppd w=2u l=5.9u
+xgatesink6r gatesinkemitter6 VSS VSS rppd w=2u l=4.36u
 xgatesink7 gatesink VB gatesinkemitter7 VSS npn13G2 Nx=1
-xgatesink7r gatesinkemitter7 VSS VSS rppd w=2u l=5.9u
+xgatesink7r gatesinkemitter7 VSS VSS rppd w=2u l=4.36u
 
 * hold the PMOS reference drain at the high-state anode level
 * The drain is VB plus one V_SG, so it does not follow VDD, and the reference sees the same V_SD as the DAC units.
@@ -72,10 +72,10 @@ xgatedecouple PG VDD cap_cmim w=52u l=52u   ; 4 pF to VDD, holds V_SG of both DA
 
 * rail column current, ten tail units turned around by a low-Vov PMOS mirror, saturated at 0.55 V of V_SD
 xcolumnsink columnsinkcollector VB columnsinkemitter VSS npn13G2 Nx=10  ; 1 mA, so the rail follower's base current is a small share
-xcolumnsinkr columnsinkemitter VSS VSS rppd w=4u l=0.96u            ; 80 ohm, 0.08 V like the tail unit
-xcolumnsinkdrop columnmirror columnsinkcollector VSS rppd w=4u l=19.7u   ; 1.3 kohm, sink V_CE 0.6 to 1.35 V over the corners
-xcolumnmirror columnmirror columnmirror VDD VDD sg13_hv_pmos w=200u l=0.4u ng=20 ad=19.5p as=23p pd=215u ps=235u   ; Vov near 0.25 V
-xcolumnsource railref columnmirror VDD VDD sg13_hv_pmos w=200u l=0.4u ng=20 ad=19.5p as=23p pd=215u ps=235u
+xcolumnsinkr columnsinkemitter VSS VSS rppd w=4u l=0.66u            ; 60 ohm, 0.06 V like the tail unit
+xcolumnsinkdrop columnmirror columnsinkcollector VSS rppd w=4u l=22u   ; 1.45 kohm, sink V_CE under 1.5 V at fast_cold with mismatch
+xcolumnmirror columnmirror columnmirror VDD VDD sg13_hv_pmos w=1000u l=1u ng=50 ad=95p as=99p pd=1019u ps=1059u   ; long, so the column current moves little with VDD, Vov near 0.2 V
+xcolumnsource railref columnmirror VDD VDD sg13_hv_pmos w=1000u l=1u ng=50 ad=95p as=99p pd=1019u ps=1059u
 
 * column: rail follower, conducting switch, degeneration and tail, each as a replica
 xfollowerreplica railref railref columnmiddle VSS npn13G2 Nx=1   ; V_BE of the rail follower
@@ -84,7 +84,7 @@ xfollowerreplica railref railref columnmiddle VSS npn13G2 Nx=1   ; V_BE of the r
 * The level is eps V_BE plus R2 times the Widlar current, whose rise with temperature cancels the
 * V_BE's fall, and both terms are resistor ratios, so the level holds over the resistor corners too.
 xmultiplier columnmiddle multiplierbase columnbottom VSS npn13G2 Nx=1   ; V_BE of the conducting switch, 0.7 mA
-xmultiplierupper columnmiddle multiplierbase VSS rppd w=1u l=7.35u   ; R2, 1.97 kohm
+xmultiplierupper columnmiddle multiplierbase VSS rppd w=1u l=7.09u   ; R2, 1.9 kohm
 xmultiplierlower multiplierbase columnbottom VSS rppd w=1u l=16.1u   ; R1, 4.25 kohm, eps 0.43
 xwidlar multiplierbase widlarbase widlaremitter VSS npn13G2 Nx=8   ; eight times the reference diode's area
 xwidlarr widlaremitter VSS VSS rppd w=2u l=4.18u                 ; 580 ohm, near 100 uA at 27 C
@@ -93,13 +93,13 @@ xwidlarsource railref widlarbase VSS rppd w=1u l=65.5u            ; 17 kohm, nea
 
 * degeneration and tail unit drops, rppd so they track the devices they copy
 xdegenreplica columnbottom tailreplica VSS rppd w=2u l=1.54u    ; R_e/2 drop at MOD 31
-xtailreplica tailreplica VSS VSS rppd w=4u l=1.1u               ; a tail unit's 80 mV emitter drop at 0.9 mA
+xtailreplica tailreplica VSS VSS rppd w=4u l=0.78u               ; a tail unit's 60 mV emitter drop at 0.9 mA
 
 * VTERM, 0.25 V under the column top, so the preamp keeps 0.45 V of V_CE on its wider side
 xtermshift railref VTERM VSS rppd w=2u l=15.2u                    ; 2.0 kohm at one tail unit, 0.2 V
 xtermdrop VTERM termsink VSS rppd w=1u l=38.2u                    ; 10 kohm, holds the sink's V_CE near 1.2 V
 xtermsink termsink VB termsinkemitter VSS npn13G2 Nx=1            ; tail unit, 100 uA
-xtermsinkr termsinkemitter VSS VSS rppd w=2u l=5.9u
+xtermsinkr termsinkemitter VSS VSS rppd w=2u l=4.36u
 
 * VRAIL follower, carries the preamp's 10 mA
 xraildrop VDD railcollector VSS rppd w=20u l=5.4u                 ; 74 ohm, V_CE 0.8 to 1.35 V over the corners
@@ -109,31 +109,31 @@ xraildecouple VRAIL VSS cap_cmim w=30u l=30u
 
 * VCAS, a second multiplier from a switch-emitter replica, so the switch V_CE is the same level
 xemitterreplica emitterreplicacollector VRAIL emitterreplica VSS npn13G2 Nx=1   ; one V_BE under VRAIL, the switch emitter level
-xemitterreplicadrop VDD emitterreplicacollector VSS rppd w=1u l=13.2u   ; 3.5 kohm, 1.4 V at 0.4 mA, V_CE 0.95 to 1.3 V over the corners
+xemitterreplicadrop VDD emitterreplicacollector VSS rppd w=1u l=17.8u   ; 4.7 kohm, 1.5 V at 0.32 mA, V_CE 0.5 to 1.3 V over the corners
 xemitterreplicasink1 emitterreplica VB emitterreplicasinkemitter1 VSS npn13G2 Nx=1
-xemitterreplicasink1r emitterreplicasinkemitter1 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink1r emitterreplicasinkemitter1 VSS VSS rppd w=2u l=4.36u
 xemitterreplicasink2 emitterreplica VB emitterreplicasinkemitter2 VSS npn13G2 Nx=1
-xemitterreplicasink2r emitterreplicasinkemitter2 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink2r emitterreplicasinkemitter2 VSS VSS rppd w=2u l=4.36u
 xemitterreplicasink3 emitterreplica VB emitterreplicasinkemitter3 VSS npn13G2 Nx=1
-xemitterreplicasink3r emitterreplicasinkemitter3 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink3r emitterreplicasinkemitter3 VSS VSS rppd w=2u l=4.36u
 xemitterreplicasink4 emitterreplica VB emitterreplicasinkemitter4 VSS npn13G2 Nx=1
-xemitterreplicasink4r emitterreplicasinkemitter4 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink4r emitterreplicasinkemitter4 VSS VSS rppd w=2u l=4.36u
 xemitterreplicasink5 emitterreplica VB emitterreplicasinkemitter5 VSS npn13G2 Nx=1
-xemitterreplicasink5r emitterreplicasinkemitter5 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink5r emitterreplicasinkemitter5 VSS VSS rppd w=2u l=4.36u
 xemitterreplicasink6 emitterreplica VB emitterreplicasinkemitter6 VSS npn13G2 Nx=1
-xemitterreplicasink6r emitterreplicasinkemitter6 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink6r emitterreplicasinkemitter6 VSS VSS rppd w=2u l=4.36u
 xemitterreplicasink7 emitterreplica VB emitterreplicasinkemitter7 VSS npn13G2 Nx=1
-xemitterreplicasink7r emitterreplicasinkemitter7 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink7r emitterreplicasinkemitter7 VSS VSS rppd w=2u l=4.36u
 xemitterreplicasink8 emitterreplica VB emitterreplicasinkemitter8 VSS npn13G2 Nx=1
-xemitterreplicasink8r emitterreplicasinkemitter8 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink8r emitterreplicasinkemitter8 VSS VSS rppd w=2u l=4.36u
 xemitterreplicasink9 emitterreplica VB emitterreplicasinkemitter9 VSS npn13G2 Nx=1
-xemitterreplicasink9r emitterreplicasinkemitter9 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink9r emitterreplicasinkemitter9 VSS VSS rppd w=2u l=4.36u
 xemitterreplicasink10 emitterreplica VB emitterreplicasinkemitter10 VSS npn13G2 Nx=1
-xemitterreplicasink10r emitterreplicasinkemitter10 VSS VSS rppd w=2u l=5.9u
+xemitterreplicasink10r emitterreplicasinkemitter10 VSS VSS rppd w=2u l=4.36u
 xshiftsource VCAS PG VDD VDD sg13_hv_pmos w=20u l=0.4u ng=10 ad=3.8p as=4.48p pd=23.8u ps=28.16u   ; 700 uA, five anode units, so the cascode base current is a small share
 xshift VCAS shiftbase emitterreplica VSS npn13G2 Nx=1             ; 0.4 mA like the emitter replica, so their V_BE cancel
-xshiftupper VCAS shiftbase VSS rppd w=1u l=4.75u
-xshiftlower shiftbase emitterreplica VSS rppd w=1u l=16.1u
+xshiftupper VCAS shiftbase VSS rppd w=1u l=6.83u
+xshiftlower shiftbase emitterreplica VSS rppd w=1u l=27.1u
 xshiftwidlar shiftwidlarcollector widlarbase shiftwidlaremitter VSS npn13G2 Nx=8
 xshiftwidlardrop shiftbase shiftwidlarcollector VSS rppd w=1u l=15.2u   ; 4 kohm, 0.4 V at 100 uA
 xshiftwidlarr shiftwidlaremitter VSS VSS rppd w=2u l=4.18u

@@ -13,7 +13,8 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 # device sizes
 UNIT_NPN = {"Nx": 1, "le": "0.9u", "we": "0.07u"}
-UNIT_RESISTOR = {"w": "2u", "l": "5.9u"}
+UNIT_RESISTOR_LENGTH = 4.36
+UNIT_RESISTOR = {"w": "2u", "l": f"{UNIT_RESISTOR_LENGTH}u"}
 PASS_WIDTH = {4: 16.0, 3: 8.0, 2: 4.0, 1: 2.0, 0: 1.0}
 PASS_FINGERS = {4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
 NMOS_LENGTH = "0.45u"
@@ -45,6 +46,9 @@ VIA_BLOCK_PITCH = PITCH_X / 7
 
 # Keep the resistor's EXTBlock 0.31 um clear of the npn's pSD ring (EXTB.c).
 RESISTOR_X = 3.9
+
+# Keep the resistor's head at the same height whatever its length, so only the foot tie moves.
+RESISTOR_Y = 3.0 - UNIT_RESISTOR_LENGTH
 
 # Placement of the active units, top row first: A is always on, a digit is its MOD bit, D a dummy.
 # Every bit is placed in point-symmetric pairs about the MOD0 unit at the centre. The odd count
@@ -133,7 +137,7 @@ class Drawing:
 
 def draw_unit(drawing, kind, x, y):
     drawing.place("npn13G2", UNIT_NPN, x, y)
-    drawing.place("rppd", UNIT_RESISTOR, x + RESISTOR_X, y - 2.9)
+    drawing.place("rppd", UNIT_RESISTOR, x + RESISTOR_X, y + RESISTOR_Y)
     resistor_x = x + RESISTOR_X + 1.0
     pin_left = x + RESISTOR_X + 0.02
     pin_right = x + RESISTOR_X + 1.98
@@ -141,7 +145,7 @@ def draw_unit(drawing, kind, x, y):
     upper_rail = y + PITCH_Y + RAIL_OFFSET + RAIL_HALF
 
     # tie the resistor foot to the rail
-    drawing.box("Metal1", pin_left, rail_top - 0.05, pin_right, y - 3.03)
+    drawing.box("Metal1", pin_left, rail_top - 0.05, pin_right, y + RESISTOR_Y - 0.13)
 
     # run the emitter to the resistor
     drawing.box("Metal2", x - 0.3, y - 0.3, resistor_x + 0.3, y + 0.3)
