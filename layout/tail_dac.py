@@ -33,16 +33,17 @@ STRAP_X = {"VB": -7.0, "base4": -8.6, "base3": -10.2, "base2": -11.8, "base1": -
 STRAP_HALF = 0.4
 TAIL_STRAP = (129.0, 134.0)
 
-# VSS grid over the rails and feet, and its bus under the array
+# VSS tree: rail pieces, one stack each, TopMetal2 straps down to a bus under the array
 BAR_OFFSET = -4.2
-BAR_HALF = 1.0
-TOP_BAR_HALF = 2.45
-BUS_BOTTOM = -12.5
-BUS_TOP = -3.25
+SEGMENT_START = -0.6
+SEGMENT_END = 9.2
 GROUND_STRAP_X = 4.9
-GROUND_STRAP_HALF = 2.5
-TOP_STRAP_HALF = 3.2
-VIA_BLOCK_PITCH = PITCH_X / 7
+TOP_STRAP_HALF = 2.45
+STACK_CUTS = (18, 2)
+TOP_VIA1_CUTS = (8, 3)
+TOP_VIA2_CUTS = (3, 2)
+BUS_BOTTOM = -21.0
+BUS_TOP = -3.25
 
 # Keep the resistor's EXTBlock 0.31 um clear of the npn's pSD ring (EXTB.c).
 RESISTOR_X = 3.9
@@ -200,23 +201,28 @@ def draw_array(drawing, cells):
             if grid.get((column, row), "D") == "D":
                 draw_unit(drawing, "D", column * PITCH_X, row * PITCH_Y)
 
-    # lay the VSS rails with their substrate taps
+    # Lay the VSS rails in one piece per cell. A rail run across the row would close a loop
+    # through every stack, and each loop thickens the rc netlist.
     left = -4.6
     right = (columns - 1) * PITCH_X + 7.0
     for row in range(rows + 1):
         rail = row * PITCH_Y + RAIL_OFFSET
-        drawing.box("Metal1", left, rail - RAIL_HALF, right, rail + RAIL_HALF)
+        for column in range(columns):
+            start = left if column == 0 else column * PITCH_X + SEGMENT_START
+            end = right if column == columns - 1 else column * PITCH_X + SEGMENT_END
+            drawing.box("Metal1", start, rail - RAIL_HALF, end, rail + RAIL_HALF)
         if row < rows:
             for column in range(columns):
-                drawing.place("ptap1", {}, column * PITCH_X - 0.39, rail - 0.39)
 
-                # Bridge the pSD from the npn rings over the tap. Separate, they sit closer than pSD.b.
+                # Tie the substrate in the dummy ring only. Every tap closes a loop through the
+                # substrate's kilohm mesh, which fills the rc netlist; no rule asks for taps among HBTs.
+                if row in (0, rows - 1) or column in (0, columns - 1):
+                    drawing.place("ptap1", {}, column * PITCH_X - 0.39, rail - 0.39)
+
+                # Bridge the pSD between the npn rings. Separate, they sit closer than pSD.b.
                 lower = rail - 0.42 if row == 0 else (row - 1) * PITCH_Y + 3.78
                 drawing.box("pSD", column * PITCH_X - 3.35, lower,
                             column * PITCH_X + 3.35, row * PITCH_Y - 3.33)
-    top_rail = rows * PITCH_Y + RAIL_OFFSET
-    drawing.box("Metal1", left, RAIL_OFFSET, left + 0.8, top_rail)
-    drawing.box("Metal1", right - 0.8, RAIL_OFFSET, right, top_rail)
 
     # run the TAIL strips into the right-hand strap
     for row in range(1, rows - 1):
@@ -242,57 +248,32 @@ def draw_array(drawing, cells):
 def draw_ground(drawing):
     rows = len(PLACEMENT) + 2
     columns = len(PLACEMENT[0]) + 2
-    left = -4.6
-    right = (columns - 1) * PITCH_X + 7.0
-    bottom = BAR_OFFSET - BAR_HALF
-    top = rows * PITCH_Y + BAR_OFFSET + BAR_HALF
+    top = rows * PITCH_Y + BAR_OFFSET + 1.0
 
-    # Stack every rail up to a Metal5 bar through short via blocks, the same in every column.
-    # Magic lumps a merged via array into one contact at one point, so one long array would
-    # feed every foot from that point.
+    # Lift every rail piece to TopMetal2 through one stack under its foot. Magic lumps each
+    # merged via array into one contact, and a stack per piece keeps the network a tree.
     for row in range(rows + 1):
         y = row * PITCH_Y + BAR_OFFSET
         for column in range(columns):
-            for block in range(-3, 4):
-                x = round(column * PITCH_X + GROUND_STRAP_X + block * VIA_BLOCK_PITCH, 2)
-                if left + 0.6 < x < right - 0.6:
-                    drawing.place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
-                                                "vn_columns": 3, "vn_rows": 2}, x, y)
-        drawing.box("Metal5", left, y - BAR_HALF, right, y + BAR_HALF)
+            x = column * PITCH_X + GROUND_STRAP_X
+            drawing.place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
+                                        "vn_columns": STACK_CUTS[0], "vn_rows": STACK_CUTS[1]}, x, y)
+            drawing.place("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal2",
+                                        "vt1_columns": TOP_VIA1_CUTS[0], "vt1_rows": TOP_VIA1_CUTS[1],
+                                        "vt2_columns": TOP_VIA2_CUTS[0], "vt2_rows": TOP_VIA2_CUTS[1]},
+                          x, y)
 
-    # strap the bars over the feet in Metal5, with a TopVia1 block at every rail
-    for column in range(columns):
-        x = column * PITCH_X + GROUND_STRAP_X
-        drawing.box("Metal5", x - GROUND_STRAP_HALF, bottom, x + GROUND_STRAP_HALF, top)
-        for row in range(rows + 1):
-            drawing.place("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1",
-                                        "vt1_columns": 5, "vt1_rows": 2},
-                          x, row * PITCH_Y + BAR_OFFSET)
-
-    # Run TopMetal1 and TopMetal2 straps down to a bus under the array, and tie the rows across
-    # in TopMetal2. The bus keeps 5 um from the first bar, as a TopMetal2 line over 5 um wide must.
+    # run a TopMetal2 strap down each column into the bus
     bus_left = GROUND_STRAP_X - TOP_STRAP_HALF
     bus_right = (columns - 1) * PITCH_X + GROUND_STRAP_X + TOP_STRAP_HALF
     for column in range(columns):
         x = column * PITCH_X + GROUND_STRAP_X
-        drawing.box("TopMetal1", x - TOP_STRAP_HALF, BUS_BOTTOM, x + TOP_STRAP_HALF, top)
-        drawing.box("TopMetal2", x - TOP_BAR_HALF, BUS_BOTTOM, x + TOP_BAR_HALF, top)
-        for row in range(1, rows + 1):
-            drawing.place("via_stack", {"b_layer": "TopMetal1", "t_layer": "TopMetal2",
-                                        "vt2_columns": 2, "vt2_rows": 2}, x, row * PITCH_Y + BAR_OFFSET)
-    for row in range(1, rows + 1):
-        y = row * PITCH_Y + BAR_OFFSET
-        drawing.box("TopMetal2", bus_left, y - TOP_BAR_HALF, bus_right, y + TOP_BAR_HALF)
-    for metal in ("TopMetal1", "TopMetal2"):
-        drawing.box(metal, bus_left, BUS_BOTTOM, bus_right, BUS_TOP)
-    bus_y = (BUS_BOTTOM + BUS_TOP) / 2
-    for block in range(2 * columns - 1):
-        drawing.place("via_stack", {"b_layer": "TopMetal1", "t_layer": "TopMetal2",
-                                    "vt2_columns": 2, "vt2_rows": 3},
-                      GROUND_STRAP_X + block * PITCH_X / 2, bus_y)
+        drawing.box("TopMetal2", x - TOP_STRAP_HALF, BUS_BOTTOM, x + TOP_STRAP_HALF, top)
+    drawing.box("TopMetal2", bus_left, BUS_BOTTOM, bus_right, BUS_TOP)
 
     # Pin VSS along the bus and the tops of the straps, the middle of the bus first. The
     # extraction keeps only the first pin of a net as its port.
+    bus_y = (BUS_BOTTOM + BUS_TOP) / 2
     order = sorted(range(columns), key=lambda column: abs(column - (columns - 1) / 2))
     for y in (bus_y, top - 1.5):
         for column in order:
@@ -412,7 +393,7 @@ def main():
     print("tail_dac: drawing the unit array")
     draw_array(drawing, cells)
 
-    print("tail_dac: drawing the VSS grid")
+    print("tail_dac: drawing the VSS tree")
     draw_ground(drawing)
 
     print("tail_dac: drawing the switches")
