@@ -14,7 +14,7 @@ roamod output stage bandwidth, in its own surroundings
 .param bias1={floor(biascode/2)-2*floor(biascode/4)} bias0={biascode-2*floor(biascode/2)}
 
 * preamp drive, 10 mA of tail of which 7.14 mA is steered
-* The steered part gives 0.8 V peak-to-peak differential across the 62 and 50 ohm loads together.
+* The steered part gives about 0.74 V peak-to-peak differential across the 54 and 50 ohm loads together.
 .param standing=1.43m steered=7.14m edge=20p
 
 * stage under test, A side on the anode
@@ -59,8 +59,8 @@ dlaser junction laser_sense laser temp=27
 vlaser laser_sense 0 0
 .model laser d(n=2 is=1.29e-16 cjo=0)
 
-* preamp loads on the rail, 62 ohm on the shunt side as in the preamp
-rloada vrail ba 62      ; the preamp's load on the shunt side's base
+* preamp loads on the rail, 54 ohm on the shunt side as in the preamp
+rloada vrail ba 54      ; the preamp's load on the shunt side's base
 rloadd vrail bd 50      ; the preamp's load on the dummy side's base
 
 * steer the preamp current, balanced for the ac run, one high bit for the transient

@@ -4,7 +4,7 @@
 
 * loads to the rail at the switch-base high level
 xloadp VRAIL OUTP VSS rppd w=10u l=1.65u      ; 50 ohm, 0.5 V swing at 10 mA, so 0.45 V steered at 85 C
-xloadn VRAIL OUTN VSS rppd w=10u l=1.88u      ; 56 ohm on the shunt side's base, crossing centred over the corners
+xloadn VRAIL OUTN VSS rppd w=10u l=1.8u       ; 54 ohm on the shunt side's base, crossing centred over the corners
 
 * The shunt switch sees the wider swing, so it turns off earlier and on later. That lifts the
 * eye crossing against the anode's slower rise, by 0.25 points per ohm of skew at fast_cold and

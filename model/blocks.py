@@ -10,10 +10,10 @@ BIAS_CODE = 8
 LOW_ANODE_V = 1.65
 HIGH_ANODE_V = 2.11
 
-# Preamp drive of the switch bases, as benches/output_stage.sp holds it: 10 mA of tail into 62 and 50 ohm
+# Preamp drive of the switch bases, as benches/output_stage.sp holds it: 10 mA of tail into 54 and 50 ohm
 STANDING_A = 1.43e-3
 STEERED_A = 7.14e-3
-SHUNT_LOAD_OHM = 62
+SHUNT_LOAD_OHM = 54
 DUMMY_LOAD_OHM = 50
 
 # Static input of the tester, forced into each pin

@@ -83,11 +83,12 @@ test sources-9 {the driver's current sources, without its diodes, followers and 
     puts "  [llength $devices] current-setting npn13G2"
     list [llength $devices] \
         [lmap device {xdut.xbias.xreference xdut.xpreamp.xtail10 xdut.xbuffer.xsinkn4 xdut.xanodereplica.xadd9
-            xdut.xtail.xunit45 xdut.xtail.xbit0unit1 xdut.xbias.xtermsink} {expr {$device in $devices}}] \
-        [lmap device {xdut.xbias.xfollowersink1 xdut.xanodereplica.xsense xdut.xbuffer.xfollowp xdut.xbias.xfollower
+            xdut.xtail.xunit45 xdut.xtail.xbit0unit1 xdut.xbias.xtermsink xdut.xbias.xwidlar
+            xdut.xbias.xemitterreplicasink10} {expr {$device in $devices}}] \
+        [lmap device {xdut.xbias.xfollowersink1 xdut.xanodereplica.xsense xdut.xbuffer.xfollowp1 xdut.xbias.xfollower
             xdut.xoutput.xswitcha xdut.xoutput.xcascodea xdut.xdummy.xdiode1 xdut.xbias.xrailfollower} {
             expr {$device in $devices}}]
-} -result {113 {1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0}}
+} -result {125 {1 1 1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0}}
 
 test sources-10 {committed probe files match the driver's netlists} -body {
     puts "  generating from ip/*.sp"
