@@ -7,9 +7,9 @@ xswitcha mida BA emita VSS npn13G2 Nx=8       ; 0.95 mA per Nx at MOD 31, small 
 xswitchd midd BD emitd VSS npn13G2 Nx=8
 
 * R_e/2 parallel 2C_e per emitter, zero set for the eye
-xdegrab emita TAIL VSS rppd w=20u l=1.76u      ; 26 ohm, 0.21 V at 8 mA, so the tail units keep 0.4 V under the low-state anode; rppd for a flat zero over temperature
+xdegrab emita TAIL VSS rppd w=20u l=1.61u      ; 24 ohm, with the stage's 2 ohm of emitter and tail wiring 26 ohm, 0.21 V at 8 mA; rppd for a flat zero over temperature
 xdegcab emita TAIL cap_cmim w=30u l=30u       ; 1.36 pF, R_e C_e 35 ps, 1.7 times the anode R_L C_L, for the bandwidth at slow_hot
-xdegrdb emitd TAIL VSS rppd w=20u l=1.76u
+xdegrdb emitd TAIL VSS rppd w=20u l=1.61u
 xdegcdb emitd TAIL cap_cmim w=30u l=30u
 
 * common-base cascodes

@@ -14,7 +14,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 SWITCH_NX = 8
 CASCODE_NX = 8
 DEGENERATION_WIDTH = 20.0
-DEGENERATION_LENGTH = 1.76
+DEGENERATION_LENGTH = 1.61
 CAPACITOR_SIDE = 30.0
 
 # Room is kept for R_e/2 up to 45 ohm and 2C_e up to 30 um square, so a resize
