@@ -7,10 +7,10 @@ xswitcha mida BA emita VSS npn13G2 Nx=8       ; 0.95 mA per Nx at MOD 31, small 
 xswitchd midd BD emitd VSS npn13G2 Nx=8
 
 * R_e/2 parallel 2C_e per emitter, zero set for the eye
-xdegrab emita TAIL VSS rppd w=20u l=1.61u      ; 24 ohm, with the stage's 2 ohm of emitter and tail wiring 26 ohm, 0.21 V at 8 mA; rppd for a flat zero over temperature
-xdegcab emita TAIL cap_cmim w=30u l=30u       ; 1.36 pF, R_e C_e 35 ps, 1.7 times the anode R_L C_L, for the bandwidth at slow_hot
-xdegrdb emitd TAIL VSS rppd w=20u l=1.61u
-xdegcdb emitd TAIL cap_cmim w=30u l=30u
+xdegrab emita TAIL VSS rppd w=20u l=1.76u      ; 26 ohm, 28 ohm with the stage's emitter and tail wiring, 0.23 V at 8 mA; rppd for a flat zero over temperature
+xdegcab emita TAIL cap_cmim w=34u l=34u       ; 1.74 pF, R_e C_e near 49 ps, for the bandwidth at slow_hot past the wiring's undecoupled 2 ohm
+xdegrdb emitd TAIL VSS rppd w=20u l=1.76u
+xdegcdb emitd TAIL cap_cmim w=34u l=34u
 
 * common-base cascodes
 xcascodea ANODE VCAS mida VSS npn13G2 Nx=8

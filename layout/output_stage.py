@@ -14,13 +14,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 SWITCH_NX = 8
 CASCODE_NX = 8
 DEGENERATION_WIDTH = 20.0
-DEGENERATION_LENGTH = 1.61
-CAPACITOR_SIDE = 30.0
+DEGENERATION_LENGTH = 1.76
+CAPACITOR_SIDE = 34.0
 
-# Room is kept for R_e/2 up to 45 ohm and 2C_e up to 30 um square, so a resize
+# Room is kept for R_e/2 up to 45 ohm and 2C_e up to 34 um square, so a resize
 # changes only the sizes above and leaves every other shape where it is.
 DEGENERATION_LENGTH_MAX = 3.3
-CAPACITOR_SIDE_MAX = 30.0
+CAPACITOR_SIDE_MAX = 34.0
 
 # Size the tail bus and the anode plate for 7.6 mA at about 1 mA per um of width.
 # The anode plate carries half the cascode current along itself to a pin at its centre.
