@@ -19,16 +19,16 @@ Block diagram
 ::
 
    INP/INN ─► input_buffer ─► preamp ─► output_stage ─┬─ shunt side ─► ANODE ─► pad ─► VCSEL
-              50 ohm to VTERM  pair, 5 ohm   pair, Re‖Ce │            anode_dac (BIAS3..0)
-              emitter followers 50/62 ohm    CB cascodes └─ dummy side ─► dummy_load + anode_dac
+              50 ohm to VTERM  pair, 10 Nx1  pair, Re‖Ce │            anode_dac (BIAS3..0)
+              emitter followers 50/54 ohm    CB cascodes └─ dummy side ─► dummy_load + anode_dac
                                                 ▲
                                   tail_dac (MOD4..0)
    IREF ─► bias ─► VB (tail reference, helper loop), PG (PMOS reference), VRAIL, VCAS, VTERM
    PG, VB ─► anode_replica ─► TAIL (nine times the loss of six anode units between the two levels)
 
 The input buffer terminates each input in 50 ohm to VTERM and shifts the data down by one
-V_BE. The preamplifier is a resistively loaded npn13G2 pair that delivers about 0.8 V
-peak-to-peak differential to the switch bases. The switch pair steers the tail current either
+V_BE. The preamplifier is a resistively loaded npn13G2 pair without emitter resistors, which
+steers its 10 mA fully and swings each switch base by about 0.5 V. The switch pair steers the tail current either
 from the anode (low state) or from the dummy load, which holds the other collector at the
 anode's level. The anode replica holds six anode units at each of the two anode levels and adds
 nine times their current difference to the tail, so the modulation current keeps its trim when
@@ -146,8 +146,8 @@ Views
 -----
 
 Each figure names its view. "Extracted core" is the whole driver with the output stage and the
-tail DAC simulated from their extracted layouts (capacitance only) and every other block from
-its schematic with estimated wire loads. "Extracted" is a drawn block alone from its extracted
+tail DAC simulated from their extracted layouts, with the wire resistance of both, and every
+other block from its schematic with estimated wire loads. "Extracted" is a drawn block alone from its extracted
 layout. "Model" is the Verilog-A model of ``model/``. The sign-off corners are typ (tt, 3.3 V,
 27 C), slow_cold and slow_hot (ss MOS, worst-case passives and npn13G2, 3.135 V, 0 and 85 C), and
 fast_cold and fast_hot (ff, best-case, 3.465 V, 0 and 85 C).

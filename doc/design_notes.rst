@@ -564,3 +564,176 @@ that differ from ``signoff/roamod.toml`` as each entry says.
     with half steps to the balanced input; the whole trim and corner measurement held in one
     ngspice process, with the temperature and supply moved before a new sweep; npn13G2
     self-heating off; and 150 to 400 Newton iterations a point. Their cause is not found.
+
+
+Wire resistance, headroom and the crossing
+------------------------------------------
+
+The entries below were met while the tail DAC was signed off with its wire resistance, every
+npn13G2 that sets a current was brought to the 0.4 V floor of the kit's characterisation, and
+the crossing was held over mismatch at every corner. Runs named "scratch" are the project's
+benches in configurations under ``build/`` that differ from ``signoff/roamod.toml`` as each entry
+says.
+
+49. The tail DAC's ground
+    The first tail DAC layout took VSS on 0.55 um Metal1 row rails and one 0.8 um Metal1 strap to
+    a single pin at the corner. At MOD 31 the feet sat 19 to 34 mV above the pin, and with 80 mV
+    of degeneration a unit loses about 0.94% of its current per millivolt, so the DAC lost a
+    fifth of its current. Capacitance-only extraction hid it (design review, D1).
+
+    A dense grid came first: every rail rose to a Metal5 bar through split via blocks, with
+    Metal5, TopMetal1 and TopMetal2 straps over the feet and a TopMetal bus with the pins. Split
+    blocks mattered, because Magic lumps a merged via array into one contact at one point, so a
+    continuous via bar fed every foot from its middle (2.5 to 4.7 mV). The extraction also keeps
+    only the first VSS label as the port, so the grid is fed at one point and the middle pin of
+    the bus is drawn first. The feet then sat 0.40 to 0.44 mV above the port, but the network
+    extracted to 16,830 resistors on 593 nodes, and the rc benches ran 12 to 46 times slower than
+    capacitance-only (mod_dac 285 against 23 CPU s at typ, the tail bench about 28 CPU minutes at
+    fast_hot), far over CI's budget.
+
+    Fix: the VSS network is a tree. Each cell's rail piece rises through one stack (18 by 2
+    Metal1 to Metal5 cuts, TopVia1 8 by 3, TopVia2 3 by 2) to a 4.9 um TopMetal2 strap over its
+    column, and the straps join a TopMetal2 bus under the array. Substrate taps are in the dummy
+    ring only, because each tap closes a loop through the substrate's kilohm mesh, and the kit's
+    latch-up rule applies to FET active only. The tree extracts to 2,168 VSS resistors on 434
+    nodes. At MOD 31 the feet sit at most 0.561 mV (typ) and 0.557 mV (slow_hot) above the port,
+    at emitter45, of which about 0.25 mV is each foot's own contact row (scratch op of the tail
+    bench, extracted with wire resistance). The first mod_dac run at typ took 71 CPU s against
+    23 s with capacitance only, and the eye 229 against 134 s. The hot corners of the tail bench
+    still need 16 gmin steppings, about 9.5 CPU minutes each. With the units' 60 mV of
+    degeneration (item 54) a unit loses about 1.2% per millivolt, so the feet's 0.56 mV is a
+    gain error of about 0.65% against the bias block's reference unit, which is a schematic
+    block today and takes its ground at the macro's VSS. The trim takes it out. When the bias block is
+    drawn, its reference unit goes on the array's ground.
+
+50. Headroom row over every current source
+    The ``tail_headroom`` row read only the tail units and the replica's adders at MOD 15 and
+    31, against a 0.25 V floor under the 0.4 V where the kit characterises npn13G2.
+    ``scripts/current_sources.tcl`` now lists from the netlists every npn13G2 that is not
+    diode-connected and whose emitter returns to ground through an rppd, and the dc bench reads
+    them in both states at MOD 31 BIAS 15, MOD 0 BIAS 15, MOD 15 BIAS 8 and MOD 0 BIAS 0
+    against 0.40 V. MOD 31 BIAS 0 is left out, because its modulation of about 8 mA exceeds the
+    6.44 mA high state, so the shunt saturates and no VCSEL current flows in the low state. The
+    nominal and the MOD 0 BIAS 15 settings can't both be reached by turning bits off. MOD 0
+    stepped to 15 at once stayed warm at every sign-off and crossed corner, while MOD0 turning
+    on alone was solved cold at slow_hot. The 49-point sweep keeps the old bench's cold points
+    and takes 12 to 19% more Newton iterations. On the first core every corner missed: the tail
+    units read 0.266 to 0.285 V, the adders 0.284 to 0.337 V, the preamp tail 0.292 to 0.350 V
+    and the reference unit 0.336 V at slow_hot, and the crossings reached 0.196 V.
+
+51. Room under the low-state anode
+    At MOD 31 BIAS 15 the low state carries about 1.2 mA and the anode sits at 1.61 V. Under
+    it stand the cascode (0.45 V floor), the switch (0.40 V), R_e/2 at 8.05 mA, the tail units
+    (0.40 V) and their emitter drop. With R_e/2 of 33 ohm and an 80 mV unit drop the floors and
+    drops added to 1.58 V at wcs, which left the tail units under their floor. R_e/2 was the
+    largest term, but it also sets the bandwidth. The ac bench at slow_hot, with the output stage
+    as a schematic and R_e C_e held or moved (scratch, ``build/lead/ac_*``):
+
+    ========== ======== ============= ========== =============
+    R_e/2      R_e C_e  bandwidth     peaking    eye at typ
+    ========== ======== ============= ========== =============
+    33 ohm     33 ps    17.9 GHz      2.1 dB     68.5%
+    28 ohm     33 ps    16.6 GHz      1.7 dB
+    26 ohm     33 ps    16.0 GHz      1.6 dB
+    24 ohm     36 ps    15.7 GHz      1.8 dB
+    20 ohm     33 ps    14.3 GHz      1.2 dB
+    18 ohm     33 ps    13.7 GHz      1.2 dB     70.4%
+    14 ohm     33 ps    12.2 GHz      0.8 dB     70.8%
+    ========== ======== ============= ========== =============
+
+    A smaller R_e/2 opens the eye, because the stored charge of C_e is the same at a given
+    R_e C_e, but it lowers the stage's small-signal gain extension, and the bandwidth row fails
+    under about 24 ohm. Fix: R_e/2 of 26 ohm and 2C_e of 1.36 pF (30 um square, the largest the
+    drawn stage then held), R_e C_e 35 ps. The extracted core then read 15.9 GHz at slow_hot,
+    with the output stage extracted for capacitance. Item 56 later enlarged 2C_e. The tail
+    units' emitter drop went from 80 to 60 mV (item 54), which frees 20 mV more.
+
+52. Levels from V_BE and resistor ratios
+    The tail level and the VCAS shift were rppd drops fed by copies of IREF, so they moved with
+    the resistor corner (+11% at wcs, -17% at bcs) while the anode and the floors do not, and the
+    crossed corners broke one end of the stack or the other (design review X1). A V_BE fraction
+    alone falls 1 mV/K and an IREF drop is flat over temperature but not over the resistor
+    corner, and either moved the stack by more than its 50 mV of slack. Fix: each level is a
+    V_BE multiplier whose upper resistor also carries a Widlar current, so the level is
+    eps V_BE plus R2 times a current set by a V_BE difference over an rppd, two resistor ratios
+    of V_BE and its PTAT difference. The tail level sits in the column, in place of the switch
+    replica, and VCAS comes from a second multiplier over a switch-emitter replica that follows
+    VRAIL. Four faults were met on the way, each on the dc bench at the five corners and the
+    nine crossings (scratch):
+
+    * The Widlar reference first took a flat PMOS current, so its output current followed 1/rppd
+      alone and the PTAT term fell 17 mV at the bcs crossing. The reference now takes its current
+      through rppd from the column top, so both Widlar currents scale with rppd.
+    * The VCAS multiplier first hung over VRAIL with a follower, which put its PMOS feed at
+      0.28 V of V_SD at 3.135 V. The multiplier now stands on the emitter replica and is fed at
+      1.1 V of V_SD.
+    * The rail follower ran at 1.25 mA per Nx against its replica's 1 mA, so VRAIL sat 14 to
+      33 mV under the column over the corners. It is now Nx 10.
+    * The column's PMOS mirror at L = 0.4 um moved the column current by 4% over the supply
+      range, and the tail level by 23 mV. It is now 1 um long.
+
+    The switch's V_CE then still fell 25 mV from cold to hot, from the different current
+    densities of the replicas and the switch pair. Moving part of the VCAS multiplier's level
+    from eps V_BE to the Widlar term (R2 1.8 kohm, R1 7.1 kohm) flattened it to within 17 mV.
+
+53. Dummy cascode at 85 C
+    With the levels flat, the dummy-side cascode was the limit at the hot corners. In the high
+    state the dummy carries the low current at its two junctions' level, which falls about
+    2 mV/K while the VCSEL's does not, so the dummy sat 80 mV under the low-state anode at
+    fast_hot and its cascode read 0.417 V. Fix: the dummy's two diodes are Nx 4, as the plan
+    first had them, which lifts the dummy by about 36 mV. The cascode then keeps 0.46 V at
+    fast_hot. The dummy tracking row, already out of reach, reads 0.196 V at slow_cold instead of
+    0.111 V, because the cold dummy now sits further over the anode. The headroom it buys is
+    the row's purpose (design review R10).
+
+54. Tail unit emitter drop
+    With the levels centred, the stack's slack at slow_cold was 52 mV over the three floors, so
+    no floor kept more than 15 mV, and the crossings missed by up to 19 mV. Fix: every unit of
+    the tail mirror drops 60 mV instead of 80 mV (rppd 2 um by 4.36 um, 600 ohm), and so do the
+    reference, the preamp tail, the buffer sinks and the bias block's sinks, so the mirror ratios
+    hold. The unit's current mismatch grows by about a third, which the trim rows absorb. The
+    layout keeps the resistor's head where it was and moves only its foot tie.
+
+55. Crossing under mismatch at every corner
+    With the crossing row sampled at every corner, slow_hot read 51.5 to 56.3% over its eight
+    samples. A DC offset ahead of the switches shifts the rising edges against the falling ones:
+    the crossing moved 0.22 points per millivolt at the pair's base and 0.08 at the shunt
+    switch's base (slow_hot, scratch decks). The kit draws every npn13G2's area mismatch per
+    device whatever its Nx, and DC sweeps of each sample's own netlist put the offset (sigma,
+    referred to the input) at 7.3 mV in the input followers, 6.1 mV in the Nx 10 preamp pair and
+    2.2 mV in the switches. The 62 ohm shunt-side load added 4.6 points at slow_hot but only 3.5
+    at fast_cold, on top of a 3-point corner spread of the anode itself. Attempts at slow_hot
+    (scratch preamp copies on the drawn core):
+
+    ============================================== ========== ==============
+    Preamp                                         nominal    points per mV
+    ============================================== ========== ==============
+    as built (Nx 10 pair, 5 ohm emitter resistors) 53.86%     0.22
+    no emitter resistors                           53.07%     0.19
+    loads 62 and 75 ohm                            56.72%     0.25
+    five Nx 2 devices a side, no resistors         53.30%     0.19
+    the same with loads 40 and 50 ohm              50.21%     0.18
+    ============================================== ========== ==============
+
+    The 40 and 50 ohm loads cost 2 points of vertical eye, and a 6:4 device ratio with equal
+    loads spread the corners no less. Fix: the pair is ten Nx 1 devices a side with no emitter
+    resistors, and the input followers are eight Nx 1 devices a side, each at 0.4 mA, so each
+    offset averages down by the root of the device count. The shunt-side load was then set for
+    the new output stage, which lifts the crossing by about 1.5 points: 56 ohm read 50.4 to
+    53.3% at slow_hot and 46.6 to 48.9% at fast_cold (scratch, tail DAC as a schematic), and a
+    whole sign-off with the tail DAC extracted for capacitance read 47.7 to 54.2% over the 40
+    samples, so the load is 54 ohm. Each ohm of that load moves the crossing by 0.25 (fast_cold)
+    to 0.33 points (slow_hot).
+
+56. Output stage wire resistance
+    The output stage carries the whole tail through its emitter and tail wiring, but it was
+    extracted for capacitance only. Extracted with its wire resistance it adds about 2 ohm in
+    series with each R_e/2, outside C_e: the degeneration drop at MOD 31 rose by 16 mV at
+    slow_hot (0.235 against 0.218 V) and the tail units fell to 0.420 V (scratch dc runs). A
+    24 ohm R_e/2 restored the drop, but the wiring's resistance is not bypassed by C_e, so it
+    degenerates the stage at high frequency too, and with the undegenerated preamp of item 55
+    the ac bench read 14.6 GHz at slow_hot. Fix: the stage is signed off with its wire
+    resistance in both configurations, R_e/2 stays 26 ohm drawn (28 ohm with the wiring), and
+    2C_e is 1.74 pF (34 um square), which reads 15.6 GHz at slow_hot with 2.8 dB of peaking,
+    the tail units at 0.420 V and the slow_cold eye at 70.9% (scratch runs, both drawn blocks
+    extracted with wire resistance). The stage's columns moved outwards to make room.

@@ -281,3 +281,70 @@ millivolts are never IREF times one resistor.
        codes are not affected.
      - ``make crossed``; ``crossed_tail_headroom`` and ``crossed_cascode_headroom`` in
        ``signoff/pending``
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed from its netlists, its two layout scripts and their extracted
+netlists, and by reruns of the project's own benches in three ways that CI did not use: the tail
+DAC extracted with its wire resistance, the slow_hot eye with the kit's mismatch libraries, and
+DC operating points against the kit's 0.4 to 2.0 V characterisation of npn13G2 at the sign-off
+corners and the nine crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Each tail unit's rppd foot ended on a 0.55 um Metal1 rail, and the rails met one 0.8 um
+       strap to the only VSS pin. At MOD 31 the feet sat 19 to 34 mV above the pin, and with
+       tens of millivolts of degeneration a unit loses about 1% of its current per millivolt.
+       Extracted with wire resistance, MOD 15 read 4.60 mA against 5.88 mA at typ, the trim ran
+       MOD to 31 and stopped at 5.54 mA, the block's own row read 4.70 mA at slow_hot and the
+       typ eye's amplitude 4.56 mA. Capacitance-only extraction hid all of it.
+     - Serious
+     - The array's VSS is a tree of one via stack per cell's rail piece up to TopMetal2 column
+       straps and a TopMetal2 bus with the pins, which extracts to 2,168 resistors. At MOD 31
+       the feet sit at most 0.56 mV above the port (design notes, item 49). The tail DAC is
+       extracted with wire resistance in ``signoff/tail_dac.toml`` and in
+       ``signoff/roamod.toml``.
+     - ``tail_nominal`` (``signoff/tail_dac.toml``) and every roamod row, with the tail DAC
+       extracted with wire resistance (``parasitics = "rc"``)
+   * - D2
+     - The crossing row sampled mismatch at typ alone. At slow_hot the nominal crossing was
+       53.9% and seeds 1 to 8 read 51.5 to 56.3%, and at slow_cold 50.9 to 55.8%.
+     - Serious
+     - The locked row samples at every corner. The input offset was found to move the crossing
+       by about 0.2 points per millivolt, and the kit draws its area mismatch per device
+       whatever its Nx, so the input followers are eight Nx 1 devices a side and the preamp pair
+       ten, with no emitter resistors. The shunt-side load of 56 ohm centres the crossing over
+       the corners rather than at typ (design notes, item 55).
+     - ``crossing`` over 8 samples at every corner; ``make mismatch`` (100 samples at slow_hot)
+   * - D3
+     - Current-setting npn13G2 ran under the model's 0.4 V floor: the tail units at 0.27 V at
+       MOD 31, the adders at 0.28 V, the preamp tail at 0.29 V at slow_hot and the reference at
+       0.34 V, and the crossings down to 0.196 V. The model moves a unit's current by only 0.3%
+       between 0.4 and 0.2 V, so no simulation showed the error.
+     - Serious
+     - The stack was re-budgeted: R_e/2 of 26 ohm drawn (28 ohm with its wiring) with 2C_e of
+       1.74 pF, units at 60 mV of emitter drop, dummy diodes of Nx 4. The tail level and the VCAS shift are V_BE multipliers
+       lifted by a Widlar current, two resistor ratios of V_BE and its PTAT difference, so they
+       hold over temperature and the resistor corner (design notes, items 50 to 56). The
+       project's ``tail_headroom`` row reads all 125 current sources at four code settings and
+       both states against 0.40 V.
+     - ``tail_headroom``, ``cascode_headroom``, ``switch_headroom`` at every corner; ``make
+       crossed`` (run X2)
+   * - D4
+     - In CI, mod_trimmed reached 6.124 mA (limit 6.18), low_trimmed 1.375 mA (limit 1.35), the
+       switch's V_CE 0.414 V (floor 0.40) and model_rise 8.8% (limit 10%), each from 10 samples
+       or fewer.
+     - Minor
+     - The datasheet's table gives each row's margin to its nearest limit, and ``make
+       mismatch`` runs 100 samples at the worst corner for the crossing (slow_hot) and the trim
+       (slow_cold), with mean, sigma and worst in the datasheet.
+     - ``doc/datasheet_table.rst`` (margin column); ``make mismatch``, run MM1

@@ -18,8 +18,8 @@ reset test, the OpenROAD flow and a planted logic fault) do not apply to it.
 
 ```
  INP/INN ─► input_buffer ─► preamp ─► output_stage ─┬─ shunt side ─► ANODE ─► pad ─► VCSEL
-            50 ohm to VTERM  pair, 5 ohm   pair, Re‖Ce │            anode_dac (BIAS3..0)
-            emitter followers 50/62 ohm    CB cascodes └─ dummy side ─► dummy_load + anode_dac
+            50 ohm to VTERM  pair, 10 Nx1  pair, Re‖Ce │            anode_dac (BIAS3..0)
+            emitter followers 50/54 ohm    CB cascodes └─ dummy side ─► dummy_load + anode_dac
                                               ▲
                                 tail_dac (MOD4..0)
  IREF ─► bias ─► VB (tail reference, helper loop), PG (PMOS reference), VRAIL, VCAS, VTERM
