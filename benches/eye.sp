@@ -14,15 +14,12 @@ xboard sourcep sourcen inp inn board
 .include benches/prbs7.inc
 
 * Shunt every node with 1 Tohm. The extraction leaves each rppd body a floating net, which the
-* shunt ties down. Cap the step at 4 ps, and solve with KLU and device bypass, which take about
-* 40% off the CPU time of a run. Above 2 ps the truncation error sets most steps. Against a 2 ps
-* cap with the default solver, scratch runs at every corner and on the eight typ samples moved
-* the rows' figures by at most 0.12 points of vertical opening, 0.05 points of crossing, 0.002 UI
-* and 0.014% of amplitude, while KLU and bypass alone changed no printed digit. The 2 ps cap read
-* within 0.16 points of a 0.5 ps one at typ.
-* Raise gmin to 1e-10. With KLU and bypass together, the operating point of an occasional
-* mismatch sample fails every stepping method, while either alone or both with this gmin solve it.
-.options method=gear reltol=1e-4 rshunt=1e12 klu bypass=1 gmin=1e-10
+* shunt ties down. Cap the step at 4 ps and use device bypass. Above 2 ps the truncation error sets
+* most steps, and against a 2 ps cap scratch runs moved the rows' figures by at most 0.12 points of
+* vertical opening and 0.05 points of crossing. Keep the sparse solver. KLU, which ran about a
+* third faster, failed every stepping method of the operating point of a slow_cold mismatch sample
+* once both drawn blocks were extracted with their wire resistance.
+.options method=gear reltol=1e-4 rshunt=1e12 bypass=1 gmin=1e-10
 .tran 4p {tstop}
 
 .include benches/npn_save.inc

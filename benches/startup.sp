@@ -14,9 +14,10 @@ roamod supply-ramp start-up
 * static data as a tester forces it
 xdata inp inn tester
 
-* The shunt ties down the floating rppd bodies of the extraction, as in the eye bench. KLU and
-* device bypass take about a third off the CPU time and left every printed figure the same.
-.options method=gear rshunt=1e12 klu bypass=1
+* The shunt ties down the floating rppd bodies of the extraction, as in the eye bench. Device
+* bypass left every printed figure the same. KLU failed the fast_hot operating point on the
+* wire-resistance netlists, as in the eye bench, so the sparse solver stays.
+.options method=gear rshunt=1e12 bypass=1
 
 .control
 set wr_singlescale

@@ -542,20 +542,24 @@ Crossed corners
 
 The driver's short benches, one eye and one trim were also run at nine crossings of supply,
 temperature and the kit's separate MOS, resistor, capacitor and npn13G2 corners, outside CI
-(``make crossed``, run X1, ``doc/crossed_corners.rst``). The eye, bandwidth, DNL, loop margin
-and trim figures held at every crossing where they ran. The tail units' V_CE fell to 0.196 V
-and the cascodes' to 0.441 V at MOD 31 and BIAS 15 at three crossings that pair fast resistors
-with slow transistors or the reverse, because the bias column's levels are IREF times rppd.
+(``make crossed``, run X1 on the earlier circuit, ``doc/crossed_corners.rst``). The re-budgeted
+stack was run again there with the dc and ac benches only (run X2, both drawn blocks extracted
+with wire resistance). The cascodes keep 0.459 V and the switches 0.401 V at every crossing.
+Every current-setting npn13G2 keeps 0.424 V or more except one tail unit at slow_fast_rc_hot_low,
+which keeps 0.396 V at MOD 31 and BIAS 15 in the low state, and the bandwidth reads 14.79 GHz
+at the same crossing. Both are under their limits there, and they are listed in
+``signoff/pending``.
 
 Known limitations
 -----------------
 
-- The dummy load tracks the anode within 0.111 V at slow_cold, against a 0.1 V aim of the
-  project's own (design notes, item 28).
+- The dummy load sits up to 0.196 V from the anode at slow_cold, against a 0.1 V aim of the
+  project's own. Its diodes are Nx 4 so that the dummy cascode keeps its headroom at 85 C, which
+  lifts the cold dummy further (design notes, items 28 and 53).
 - The anode replica's levels follow VB rather than the VCSEL, so part of the drift that it
   should cancel remains, and the trim targets centre it (design review, A1).
-- At the highest codes and at crossed corners the tail and cascode headroom fall under their
-  floors (above).
+- At the crossing of slow transistors with fast passives at 85 C and 3.135 V, one tail unit
+  keeps 0.396 V against the 0.40 V floor and the bandwidth reads 14.79 GHz (run X2).
 
 Layout
 ------

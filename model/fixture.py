@@ -24,7 +24,7 @@ def body(bits, record):
             pattern.sources(bits).rstrip("\n"),
             "",
             # Match the eye deck's solver and shunt, with 2 ps steps that keep the rise comparison fine
-            ".options method=gear reltol=1e-4 rshunt=1e12 klu bypass=1",
+            ".options method=gear reltol=1e-4 rshunt=1e12 bypass=1",
             f".tran 2p {stop_s(bits):.6g}",
             "",
             ".control",
