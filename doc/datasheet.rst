@@ -98,9 +98,12 @@ Codes
 
 The nominal codes are MOD 15 and BIAS 8. The MOD code sets the tail current through a 5-bit
 binary npn13G2 mirror, and the BIAS code sets the high-state current through a 4-bit binary hv
-PMOS mirror. In run R12 at typ, extracted core, the modulation current runs from 4.45 mA at MOD 0
-to 7.38 mA at MOD 31 in steps of about 0.095 mA, and the high-state current from 6.50 mA at BIAS
-0 to 8.53 mA at BIAS 15 in steps of about 0.135 mA. The low-state current is the high-state
+PMOS mirror. In run R16 at typ, extracted core, the modulation current runs from 4.41 mA at MOD 0
+to 7.33 mA at MOD 31 in steps of about 0.094 mA, and the high-state current from 6.49 mA at BIAS
+0 to 8.52 mA at BIAS 15 in steps of about 0.135 mA. Keep the modulation under the high-state
+current: MOD 31 with BIAS 0 asks for about 8 mA of modulation against 6.49 mA, so the shunt
+saturates and no VCSEL current flows in the low state. That setting is outside the operating
+range and no figure is given for it. The low-state current is the high-state
 current less the modulation current.
 
 When a BIAS pin passes through its switching threshold, its gate line's pass switch and pull-up
@@ -114,8 +117,10 @@ A part is trimmed once, at 3.3 V and 27 C, as a tester would: the data input is 
 forced currents and the DC VCSEL current is measured in both states. MOD is binary-searched on
 the difference of the two states, then BIAS on the low state at the trimmed MOD, and each search
 keeps the nearer of the two codes that bracket its target. The targets are 6.02 and 1.455 mA,
-which centre the drift over supply and temperature (-1.7 to +1.0% in modulation, 0 to +0.09 mA
-in the low state) on the specification's 6.0 and 1.5 mA. The procedure and its refusal rules
+which were set to centre the drift over supply and temperature of the earlier circuit (-1.7 to
++1.0% in modulation, 0 to +0.09 mA in the low state) on the specification's 6.0 and 1.5 mA. On
+the present circuit the 50 trimmed samples of run R16 read 5.87 to 6.12 mA and 1.39 to 1.60 mA,
+so the targets still centre both windows. The procedure and its refusal rules
 are in ``trim/README.md``.
 
 Test fixture
@@ -165,13 +170,30 @@ Every figure names the run that made it. All runs are from 2026-12-20.
      - What was run
      - Commit
      - Where it is used
-   * - R12
+   * - R16
      - ``.ci/run`` from a clean clone with an empty HOME: every configuration of ``signoff/``
-       at every corner and sample
-     - 9a18c8d
+       at every corner and sample, both drawn blocks extracted with wire resistance
+     - 0261e47
      - the tables, the codes, the plots
+   * - R17
+     - the same on the sparse solver for the eye, start-up and model decks
+     - 1c92fb6
+     - the verdicts and the CPU time
+   * - MM1
+     - ``make mismatch MISMATCH_SAMPLES=50``, the crossing over mismatch at slow_hot; its eye
+       step ended on one failed operating point, so no trim samples ran
+     - 0261e47
+     - the long mismatch record
+   * - X2
+     - ``signoff sim crossed/roamod.toml dc`` and ``ac`` at the nine crossed corners
+     - 0261e47
+     - crossed corners
+   * - R12
+     - ``.ci/run`` of the earlier circuit (R_e/2 of 33 ohm, bias levels from IREF times rppd)
+     - 9a18c8d
+     - none now
    * - R8
-     - the same, with the eye stepped at up to 2 ps as in T1
+     - the same as R12, with the eye stepped at up to 2 ps as in T1
      - 6534a7f
      - the crossing before trim, beside T1
    * - R7
@@ -179,20 +201,21 @@ Every figure names the run that made it. All runs are from 2026-12-20.
      - b093279
      - the crossing before trim, beside R8
    * - T1
-     - ``make crossing_trimmed``, the 8 crossing samples trimmed and run through the eye
+     - ``make crossing_trimmed`` on the earlier circuit, the 8 crossing samples trimmed and run
+       through the eye
      - 529b89b
      - the crossing after trim
    * - ST1, ST2, ST3
-     - ``signoff sim signoff/roamod.toml startup`` at every corner, with a 1 us, a 10 ns and a
-       10 us supply ramp
+     - ``signoff sim signoff/roamod.toml startup`` at every corner on the earlier circuit, with a
+       1 us, a 10 ns and a 10 us supply ramp
      - c3c1cf7
      - start-up
    * - M1, M3
-     - the model bench at every corner, and ``make model_eyes``
+     - the model bench at every corner, and ``make model_eyes``, on the earlier circuit
      - 6c4712d
      - the model
    * - X1
-     - ``make crossed``, the short benches at nine crossed corners
+     - ``make crossed`` on the earlier circuit, the short benches at nine crossed corners
      - 94dd3bd
      - crossed corners
 
@@ -201,7 +224,8 @@ Electrical characteristics
 
 The table is generated from the figures of a whole sign-off run. Min and max are over every
 corner and mismatch sample that the row names, with the place that gave them, and typ is the
-typ corner without mismatch.
+typ corner without mismatch. The margin is the distance from the worst figure to the row's
+nearer limit, in the row's unit and as a share of that limit, and is negative outside it.
 
 .. include:: datasheet_table.rst
 
@@ -215,9 +239,10 @@ characteristics.
 
 .. include:: datasheet_trim.rst
 
-The eye crossing is specified untrimmed over mismatch. The same eight mismatch samples at typ
-were also trimmed and run through the 25 Gb/s eye at their trimmed codes, outside CI (``make
-crossing_trimmed``, run T1, extracted core). T1 and R8 stepped the eye at up to 2 ps. The eye
+The eye crossing is specified untrimmed over mismatch. On the earlier circuit the same eight
+mismatch samples at typ were also trimmed and run through the 25 Gb/s eye at their trimmed codes,
+outside CI (``make crossing_trimmed``, run T1, extracted core). T1 was not repeated on the
+present circuit. T1 and R8 stepped the eye at up to 2 ps. The eye
 deck now steps at up to 4 ps (design notes, item 46), which moved the untrimmed crossings of
 R12 by at most 0.05 points from R8's.
 
@@ -285,6 +310,35 @@ so the crossing after trim reads 49.1 to 53.5% against the 45 to 55% window. Sam
 the nominal codes gave the crossing of runs R7 and R8 to every printed digit, so the two columns
 are the same parts.
 
+Long mismatch run
+-----------------
+
+``make mismatch`` runs the crossing over 100 mismatch samples at slow_hot, where the nominal
+crossing is highest, and the trim over 100 samples at slow_cold, and writes mean, sigma and the
+worst sample of each. Run MM1 took 50 samples (``MISMATCH_SAMPLES=50``). Its eye step solved 49
+of them, because KLU failed the operating point of sample 25 (the decks now use the sparse
+solver), and the target stopped there, so its trim step did not run. The 49 crossings, extracted
+core, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Samples
+     - Mean
+     - Sigma
+     - Worst
+     - Margin
+   * - crossing at slow_hot
+     - 49
+     - 52.72%
+     - 0.86 points
+     - 54.45% (sample 20)
+     - 0.55 points to 55%
+
+The mean sits 2.6 sigma under the 55% limit, so about one part in 200 would cross over 55% at
+slow_hot if the spread is normal. The 100-sample run of both rows stands in ``signoff/pending``.
+
 Start-up
 --------
 
@@ -298,9 +352,11 @@ operating point, whose log is checked so that a point that fell back to a transi
 the testbench. The testbench also fails when the supply does not start from 0 V, does not
 reach the corner's level, or when the record ends early.
 
-The table gives the figures of run ST1, the CI testbench at each corner, on the extracted core
+The table gives the figures of run ST1, the CI testbench at each corner, on the earlier circuit
 (output stage and tail DAC from their extracted layouts, capacitance only, the other blocks
-from their schematics with estimated wire loads). The settling times are measured from the
+from their schematics with estimated wire loads). On the present circuit the CI's start-up row
+reads a settled error of at most 0.0001% at the four corners of run R16 where its operating point
+solved, and R17 runs it on the sparse solver at all five. The settling times are measured from the
 moment the supply reaches its final level, and read 0 when the current is already within 1%
 then. The last column is run ST2, the same testbench with a 10 ns ramp, outside CI. The
 currents are untrimmed.
@@ -354,8 +410,8 @@ currents are untrimmed.
 The settled error is the worst of both currents in both states, and its limit is 0.1%
 (project row ``startup``). The limit is ten times the simulator's relative tolerance and
 under the 0.27% of the supply current that one 100 uA unit draws, so a unit or a loop that the
-ramp left off its DC state would fail it. The typ supply current agrees with the 121.6 mW of
-run R12 (36.87 mA at 3.3 V).
+ramp left off its DC state would fail it. The typ supply current of ST1 agreed with the 121.6 mW
+of run R12 (36.87 mA at 3.3 V). The present circuit draws 124.8 mW at typ (run R16).
 
 A 10 us ramp (run ST3, outside CI, all five corners) starts the driver as well. Every current
 is within 1% of its static value when the supply arrives, and the settled error is at most
@@ -419,9 +475,10 @@ The model bench runs the model and the transistor driver on bits 0 to 35 of the 
 at 25 Gb/s in the same fixture. It compares the modulation current (settled one level less settled
 zero level) and the 20-80% rise time of the VCSEL current from three zeros into four ones. The
 specification allows 10% on each. The figures below are from run M1, ``signoff sim
-signoff/roamod.toml model --corner C --out build/model/C``, with the transistor driver in the
-extracted core view (output stage and tail DAC from their extracted layouts, capacitance only, the
-other blocks from their schematics).
+signoff/roamod.toml model --corner C --out build/model/C``, on the earlier circuit, with the
+transistor driver in the extracted core view of that time (capacitance only). On the present
+circuit run R16 read at most 1.1% of modulation error (slow_cold) and 7.7% of rise error
+(slow_hot).
 
 ==========  ==========  ===========  =========  ==========  ===========  =========  ======
 Corner      Mod model   Mod trans.   Mod err.   Rise model  Rise trans.  Rise err.  CPU
@@ -572,13 +629,14 @@ Layout
      - Area
      - Checks
    * - output_stage
-     - 4373 um2
-     - the kit's DRC clean, LVS match, capacitance extraction; mirror-symmetric, R_e and C_e
-       beside each switch
+     - 5646 um2
+     - the kit's DRC clean, LVS match, extraction with wire resistance; mirror-symmetric, R_e
+       and C_e beside each switch
    * - tail_dac
-     - 14163 um2
-     - the kit's DRC clean, LVS match, capacitance extraction; 76 units in common centroid
-       inside a ring of dummy units
+     - 14377 um2
+     - the kit's DRC clean, LVS match, extraction with wire resistance; 76 units in common
+       centroid inside a ring of dummy units, VSS as a tree of via stacks to TopMetal2 straps,
+       every unit's foot within 0.56 mV of the port at MOD 31
 
 .. image:: output_stage_layout.png
    :width: 45%

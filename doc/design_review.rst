@@ -276,11 +276,11 @@ millivolts are never IREF times one resistor.
        slow transistors at 85 C and 3.135 V, and the cascodes 0.441 V with wcs rppd and fast
        transistors at 0 C and 3.135 V. At MOD 31 the modulation then reads 3.4% low.
      - Minor
-     - Open. Set the tail replica drop and the VCAS shift from a voltage that does not follow
-       the resistor corner, as resistor ratios of one. The sign-off rows and the trimmed
-       codes are not affected.
-     - ``make crossed``; ``crossed_tail_headroom`` and ``crossed_cascode_headroom`` in
-       ``signoff/pending``
+     - The tail level and the VCAS shift are now V_BE multipliers lifted by a Widlar current
+       (D3). In run X2 the cascodes keep 0.459 V at every crossing, and one tail unit keeps
+       0.396 V at slow_fast_rc_hot_low, 4 mV under the 0.40 V floor that D3 raised from
+       0.25 V. The sign-off rows and the trimmed codes are not affected.
+     - ``make crossed``; ``crossed_tail_headroom`` in ``signoff/pending``
 
 Review of the drawn core
 ------------------------
