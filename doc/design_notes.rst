@@ -737,3 +737,15 @@ says.
     2C_e is 1.74 pF (34 um square), which reads 15.6 GHz at slow_hot with 2.8 dB of peaking,
     the tail units at 0.420 V and the slow_cold eye at 70.9% (scratch runs, both drawn blocks
     extracted with wire resistance). The stage's columns moved outwards to make room.
+
+57. Operating points that KLU could not solve
+    In run R16, the first clean-clone CI with both drawn blocks extracted with wire resistance,
+    three operating points failed every stepping method and then the transient op, with NaN in
+    the bias block's nodes: slow_cold mismatch sample 2 of the eye, the fast_hot start-up, and
+    the model bench's fast_cold transistor run of the planted model fault, which therefore gave
+    no figure to catch. In the 50-sample mismatch run the same happened to slow_hot sample 25.
+    The eye of slow_cold sample 2 rerun by hand failed with KLU alone, with KLU and nodesets of
+    the bias levels, and with KLU and noopiter, and solved with the sparse solver and device
+    bypass. Fix: the eye, start-up and model decks use the sparse solver with bypass, which
+    costs those runs about a third more CPU time (item 46). The DC benches and the
+    trim already used it.
