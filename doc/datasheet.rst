@@ -176,9 +176,10 @@ Every figure names the run that made it. All runs are from 2026-12-20.
      - 0261e47
      - the tables, the codes, the plots
    * - R17
-     - the same on the sparse solver for the eye, start-up and model decks
+     - the same on the sparse solver for the eye, start-up and model decks; not finished when
+       this datasheet was written
      - 1c92fb6
-     - the verdicts and the CPU time
+     - none yet
    * - MM1
      - ``make mismatch MISMATCH_SAMPLES=50``, the crossing over mismatch at slow_hot; its eye
        step ended on one failed operating point, so no trim samples ran
@@ -226,6 +227,12 @@ The table is generated from the figures of a whole sign-off run. Min and max are
 corner and mismatch sample that the row names, with the place that gave them, and typ is the
 typ corner without mismatch. The margin is the distance from the worst figure to the row's
 nearer limit, in the row's unit and as a share of that limit, and is negative outside it.
+
+Note that the two generated tables below are still those of run R12 on the earlier circuit,
+because neither run of the present circuit finished whole in time: R16 left one crossing sample
+and the fast_hot start-up without a figure, which the generator refuses, and R17 was still
+running. The present circuit's figures are in the README's results table (run R16) and in the
+sections below, and the tables are written again with ``make datasheet`` from the next whole run.
 
 .. include:: datasheet_table.rst
 
@@ -356,7 +363,8 @@ The table gives the figures of run ST1, the CI testbench at each corner, on the 
 (output stage and tail DAC from their extracted layouts, capacitance only, the other blocks
 from their schematics with estimated wire loads). On the present circuit the CI's start-up row
 reads a settled error of at most 0.0001% at the four corners of run R16 where its operating point
-solved, and R17 runs it on the sparse solver at all five. The settling times are measured from the
+solved. The fast_hot operating point failed with KLU and solved on the sparse solver in a
+scratch run (item 57 of the design notes). The settling times are measured from the
 moment the supply reaches its final level, and read 0 when the current is already within 1%
 then. The last column is run ST2, the same testbench with a 10 ns ramp, outside CI. The
 currents are untrimmed.

@@ -28,61 +28,61 @@ reset test, the OpenROAD flow and a planted logic fault) do not apply to it.
 
 ## Results
 
-The figures below come from run R12, the `.ci/run` from a clean clone of commit 9a18c8d with
-an empty HOME. Its `signoff run signoff/roamod.toml` ended in SIGNOFF OPEN (the one failed
-item, dummy tracking, is on the pending list and marked out of reach), and the drawn-block
-configurations ended in SIGNOFF PASS. In every roamod bench the output stage and the tail DAC
-are simulated from their extracted layouts (capacitance only) and the other blocks from their
-schematics with estimated wire loads, a view called "extracted core". The datasheet gives every
-row with its minimum, typical and maximum.
+The figures below come from run R16, the `.ci/run` from a clean clone of commit 0261e47 with an
+empty HOME. In every roamod bench the output stage and the tail DAC are simulated from their
+extracted layouts with their wire resistance, and the other blocks from their schematics with
+estimated wire loads, a view called "extracted core". R16 ended with three operating points that
+KLU could not solve (one slow_cold crossing sample, the fast_hot start-up and the model bench's
+fast_cold run of the planted model fault), so its roamod verdict was SIGNOFF FAIL. Commit 1c92fb6
+put the eye, start-up and model decks on the sparse solver, which solves all three, and run R17,
+the clean-clone CI of that tree, had not finished when this record was written. The datasheet gives every row with its minimum, typical and
+maximum, and its margin to the nearest limit.
 
 | Figure | Value | View | Run | Limit |
 |---|---|---|---|---|
-| 25 Gb/s vertical eye opening, worst corner | 67.1% (fast_hot), 68.5% at typ | extracted core | R12 | at least 60% |
-| 25 Gb/s horizontal eye opening, worst corner | 0.920 UI (fast_cold) | extracted core | R12 | at least 0.6 UI |
-| Small-signal bandwidth, worst corner | 17.7 GHz (slow_hot) | extracted core | R12 | at least 15 GHz |
-| Modulation after trim, 50 samples | 5.90 to 6.12 mA | extracted core | R12 | 5.82 to 6.18 mA |
-| Low state after trim, 50 samples | 1.37 to 1.59 mA | extracted core | R12 | 1.35 to 1.65 mA |
-| Eye crossing before trim, 8 samples | 49.8 to 53.8% | extracted core | R12 | 45 to 55% |
-| Largest V_CE of the 133 npn13G2 | 1.41 V (fast_hot, rail follower) | extracted core | R12 | at most 1.5 V |
-| Supply power at typ | 121.6 mW | extracted core | R12 | at most 150 mW |
-| Model against transistors, worst | 1.4% modulation, 8.8% rise (slow_hot) | model and extracted core | R12 | at most 10% |
-| Start-up settled error, worst | 0.0003% | extracted core | R12 | at most 0.1% |
-| 32 Gb/s vertical eye opening, worst | 51.5% (slow_hot) | extracted core | R12 | at least 40% (stretch) |
-| Dummy against anode, worst | 0.111 V (slow_cold) | extracted core | R12 | at most 0.1 V (out of reach) |
+| 25 Gb/s vertical eye opening, worst corner | 69.6% (slow_hot), 70.5% at typ | extracted core | R16 | at least 60% |
+| 25 Gb/s horizontal eye opening, worst corner | 0.881 UI (slow_cold) | extracted core | R16 | at least 0.6 UI |
+| Eye amplitude | 5.58 (slow_hot) to 5.78 mA | extracted core | R16 | 5.4 to 6.6 mA |
+| Small-signal bandwidth, worst corner | 15.6 GHz (slow_hot), 17.6 GHz at typ | extracted core | R16 | at least 15 GHz |
+| Modulation after trim, 50 samples | 5.87 to 6.12 mA | extracted core | R16 | 5.82 to 6.18 mA |
+| Low state after trim, 50 samples | 1.39 to 1.60 mA | extracted core | R16 | 1.35 to 1.65 mA |
+| Eye crossing before trim, 8 samples at each corner | 47.7 to 53.6% (39 of 40 samples) | extracted core | R16 | 45 to 55% |
+| Eye crossing, 49 samples at slow_hot | mean 52.7%, sigma 0.86, worst 54.4% (sample 20) | extracted core | MM1 | 45 to 55% |
+| Largest V_CE of the 180 npn13G2 | 1.45 V (slow_cold) | extracted core | R16 | at most 1.5 V |
+| Least V_CE of the 125 current sources | 0.420 V (slow_hot, tail unit, MOD 31 BIAS 15, low state) | extracted core | R16 | at least 0.40 V |
+| Supply power at typ | 124.8 mW | extracted core | R16 | at most 150 mW |
+| Model against transistors, worst | 1.1% modulation (slow_cold), 7.7% rise (slow_hot) | model and extracted core | R16 | at most 10% |
+| 32 Gb/s vertical eye opening, worst | 52.5% (slow_hot) | extracted core | R16 | at least 40% (stretch) |
+| Dummy against anode, worst | 0.196 V (slow_cold) | extracted core | R16 | at most 0.1 V (out of reach) |
 
 The trim is done once at 3.3 V and 27 C, with the corner's process models and the sample's
-mismatch, and the codes are then held at the corner's supply and temperature. The dummy
-tracking row stays open after three recorded attempts (`doc/design_notes.rst`, item 28). A
-review of the anode replica found three faults (`doc/design_review.rst`): A2 and A3 are fixed,
-and A1, the replica's levels following VB rather than the VCSEL, stays open. At nine crossed
-corners outside CI (`make crossed`, `doc/crossed_corners.rst`) tail and cascode headroom miss
-their floors at the highest codes, and those misses stand in `signoff/pending`.
+mismatch, and the codes are then held at the corner's supply and temperature. The dummy tracking
+row stays open after three recorded attempts (`doc/design_notes.rst`, items 28 and 53), and it
+reads worse than before because the dummy's diodes were made smaller so that the dummy cascode
+keeps its headroom at 85 C. Run MM1 is `make mismatch` with 50 samples (`MISMATCH_SAMPLES=50`),
+whose eye step ended before the trim step because KLU failed sample 25's operating point, so it
+recorded 49 crossings and no trim samples. At nine crossed corners outside CI (run X2, the dc and
+ac benches, `doc/crossed_corners.rst`) one tail unit keeps 0.396 V and the bandwidth reads
+14.79 GHz at slow_fast_rc_hot_low, and both stand in `signoff/pending` with the 100-sample run.
 
-### Release check
-
-`signoff run --release` was run on each configuration at commit da41324. roamod ended in
-SIGNOFF OPEN: its one failed item, dummy tracking, is unmet and recorded out of reach with three
-attempts (`doc/attempts/`), so the driver is not signed off for release. output_stage and
-tail_dac ended in SIGNOFF PASS. The first release run of roamod ended in SIGNOFF FAIL, because the
-row's out_of_reach entries were written as text rather than as the files of the attempts; that was
-mended before the second run.
+### Drawn blocks
 
 The drawn blocks are signed off on their own by `signoff/output_stage.toml` and
-`signoff/tail_dac.toml`: the kit's DRC, LVS against the schematic, the capacitance extraction,
-and one row each on the block alone at every corner, all from their extracted layouts. Both
-ended in SIGNOFF PASS in run R12, and the planted missing anode via was caught by LVS.
+`signoff/tail_dac.toml`: the kit's DRC, LVS against the schematic, the extraction with wire
+resistance, and one row each on the block alone at every corner, all from their extracted
+layouts. Both ended in SIGNOFF PASS in run R16, and the planted missing anode via was caught by
+LVS. At MOD 31 the tail units' emitter feet sit at most 0.56 mV above the array's VSS port
+(design notes, item 49).
 
 | Block | Area | Row on the block alone | Worst | Limit |
 |---|---|---|---|---|
-| output_stage | 4373 um2 | bandwidth from the switch bases to the VCSEL current | 26.2 GHz, slow_hot | at least 15 GHz |
-| tail_dac | 14163 um2 | tail current at MOD 15 | 5.89 mA, slow_hot | 5.1 to 7.2 mA |
+| output_stage | 5646 um2 | bandwidth from the switch bases to the VCSEL current | 22.9 GHz, slow_hot | at least 15 GHz |
+| tail_dac | 14377 um2 | tail current at MOD 15 | 5.85 mA, slow_hot | 5.1 to 7.2 mA |
 
 ![25 Gb/s eye at typ](doc/eye_typ.png)
 
-The eye is drawn by `scripts/plot_eye.tcl` from run R12's typical eye record. The layouts
-below are drawn by `layout/snapshot.py` (`make doc/output_stage_layout.png
-doc/tail_dac_layout.png`).
+The eye is drawn by `scripts/plot_eye.tcl` from run R16's typical eye record. The layouts below are
+drawn by `layout/snapshot.py` (`make doc/output_stage_layout.png doc/tail_dac_layout.png`).
 
 ![output stage layout](doc/output_stage_layout.png)
 
@@ -90,16 +90,22 @@ doc/tail_dac_layout.png`).
 
 ### CPU time
 
-Run R13, the whole `.ci/run` (tests, layouts, the three configurations with their eye runs at
-five corners, eight mismatch samples and three 32 Gb/s corners, 50 trim samples, the model and
-start-up benches at five corners, the other benches and the three planted faults), took 41.0 CPU
-minutes and 10 minutes 14 seconds on 8 cores, so about 20 minutes on 2 cores. It printed 301
-passed, 0 failed, and every figure of R12 to the last digit. Beside it, from a clean clone of its
-own started a minute later, the CI of commit a5274a6 took 72.4 CPU minutes and 15 minutes 36
-seconds, so CI takes 57% of that commit's CPU time while it also runs the model, start-up and
-drawn-block checks that commit lacked. R12 beside another a5274a6 run took 42.7 against 75.9 CPU
-minutes, 56%. The half that was aimed at is not reached (`signoff/pending`, design notes item 48).
-Of R13's time the trim's ngspice runs took 15.4 CPU minutes.
+Run R16, the whole `.ci/run` of commit 0261e47 from a clean clone with an empty HOME (tests,
+layouts, the three configurations with their eye runs at five corners, eight mismatch samples at
+every corner and three 32 Gb/s corners, 50 trim samples, the model and start-up benches at five
+corners, the other benches and the three planted faults, both drawn blocks extracted with wire
+resistance), took 259.3 CPU minutes and 51.4 minutes on 8 cores, while the 50-sample mismatch run
+and the crossed-corner runs shared the machine, so about 130 minutes on 2 cores, over CI's two
+hours there. It printed 341 passed, 0 failed, and exited 1 on the three operating points of item
+57. The landed commit f9b7c6f's CI (run B1, from its own clean clone, started beside an earlier
+attempt of this session's CI that was stopped, and alongside other simulations) took 85.4 CPU
+minutes and 20.9 minutes, and the same commit alone took 37.5 CPU minutes in its own session
+(R15), so CPU minutes grow under load and B1 and R16 are not a fair pair. Run R17 of commit
+1c92fb6, the same tree on the sparse solver, ran alone from 19:58 and had finished its trim
+and 21 of its 48 eye runs after 31 minutes, when this record was written, so its CPU time is not
+recorded here. The extra 32 crossing samples, the sparse solver of the eye decks and the wire
+resistance of both drawn blocks are most of the growth. Halving the CI of commit a5274a6 stays
+open in `signoff/pending`, and so does CI's time on a 2-core machine.
 
 ## Running it
 
@@ -116,10 +122,12 @@ comparison and the datasheet tables):
 The layouts are built with `make layout` into `build/gds/` (no GDS is committed). The whole
 sign-off of the driver, every bench at every corner, runs with `make signoff`; the drawn blocks
 run with `signoff run signoff/output_stage.toml` and `signoff run signoff/tail_dac.toml`. After
-a change to `ip/`, `make probes` writes the eye bench's V_CE probes of every npn13G2 again.
-`make crossed` runs the short benches at the crossed corners, `make model_eyes` the model's
-PRBS15 eyes at every corner, and `make crossing_trimmed` the eye crossing after trim over the
-mismatch samples, all outside CI. `make figures` draws the datasheet's plots from a sign-off run
+a change to `ip/`, `make probes` writes the eye bench's V_CE probes of every npn13G2 and the dc
+bench's probes of every current-setting npn13G2 again. `make crossed` runs the short benches at
+the crossed corners, `make model_eyes` the model's PRBS15 eyes at every corner, `make
+crossing_trimmed` the eye crossing after trim over the mismatch samples, and `make mismatch` the
+crossing and the trim over 100 mismatch samples at their worst corners (`MISMATCH_SAMPLES` sets
+the count), all outside CI. `make figures` draws the datasheet's plots from a sign-off run
 folder, and `make datasheet DATASHEET_RUN=NAME` writes its tables from `build/signoff`.
 CI runs `bash .ci/run`.
 
@@ -138,11 +146,11 @@ yet, stand in `signoff/pending`, which CI prints.
 |---|---|
 | `ip/` | one SPICE subcircuit per block, and `vcsel_driver.sp` |
 | `benches/` | ngspice decks and the fixture |
-| `scripts/` | Tcl measurements (eye, DNL, loop margin, start-up), generators (V_CE probes, PRBS), plots and the datasheet tables |
+| `scripts/` | Tcl measurements (eye, DNL, loop margin, start-up), generators (V_CE and current-source probes, PRBS), plots, the datasheet tables and the mismatch statistics |
 | `layout/` | KLayout scripts of the drawn blocks and the layout snapshot |
 | `trim/` | the Python trim procedure and its tester |
 | `model/` | the Verilog-A model and its model bench |
-| `crossed/`, `datasheet/` | configurations run outside CI: crossed corners, the eye after trim |
+| `crossed/`, `datasheet/` | configurations run outside CI: crossed corners, the eye after trim, the long mismatch runs |
 | `signoff/` | the sign-off configurations, the locked limits, the pending list |
 | `tests/` | tests, with `cases/` for the project's own inputs and `faults/` for planted faults |
 | `doc/` | design review, design notes, plots |
