@@ -70,7 +70,7 @@ vprobegate PG refgate 0
 xgatedrop PG gatesink VSS rppd w=2u l=8.2u   ; 1.1 kohm, 0.77 V at 700 uA, sink V_CE under 1.3 V at 3.465 V
 xgatedecouple PG VDD cap_cmim w=52u l=52u   ; 4 pF to VDD, holds V_SG of both DACs against their drains
 
-* rail column current, ten tail units turned around by a low-Vov PMOS mirror, saturated at 0.55 V of V_SD
+* rail column current, ten tail units turned around by a low-Vov PMOS mirror
 xcolumnsink columnsinkcollector VB columnsinkemitter VSS npn13G2 Nx=10  ; 1 mA, so the rail follower's base current is a small share
 xcolumnsinkr columnsinkemitter VSS VSS rppd w=4u l=0.66u            ; 60 ohm, 0.06 V like the tail unit
 xcolumnsinkdrop columnmirror columnsinkcollector VSS rppd w=4u l=22u   ; 1.45 kohm, sink V_CE under 1.5 V at fast_cold with mismatch
@@ -85,7 +85,7 @@ xfollowerreplica railref railref columnmiddle VSS npn13G2 Nx=1   ; V_BE of the r
 * V_BE's fall, and both terms are resistor ratios, so the level holds over the resistor corners too.
 xmultiplier columnmiddle multiplierbase columnbottom VSS npn13G2 Nx=1   ; V_BE of the conducting switch, 0.7 mA
 xmultiplierupper columnmiddle multiplierbase VSS rppd w=1u l=7.09u   ; R2, 1.9 kohm
-xmultiplierlower multiplierbase columnbottom VSS rppd w=1u l=16.1u   ; R1, 4.25 kohm, eps 0.43
+xmultiplierlower multiplierbase columnbottom VSS rppd w=1u l=16.1u   ; R1, 4.25 kohm, eps 0.45
 xwidlar multiplierbase widlarbase widlaremitter VSS npn13G2 Nx=8   ; eight times the reference diode's area
 xwidlarr widlaremitter VSS VSS rppd w=2u l=4.18u                 ; 580 ohm, near 100 uA at 27 C
 xwidlarreference widlarbase widlarbase VSS VSS npn13G2 Nx=1
@@ -95,7 +95,7 @@ xwidlarsource railref widlarbase VSS rppd w=1u l=65.5u            ; 17 kohm, nea
 xdegenreplica columnbottom tailreplica VSS rppd w=2u l=1.54u    ; R_e/2 drop at MOD 31
 xtailreplica tailreplica VSS VSS rppd w=4u l=0.78u               ; a tail unit's 60 mV emitter drop at 0.9 mA
 
-* VTERM, 0.25 V under the column top, so the preamp keeps 0.45 V of V_CE on its wider side
+* VTERM, 0.2 V under the column top, between the preamp tail's floor and its pair's V_CE
 xtermshift railref VTERM VSS rppd w=2u l=15.2u                    ; 2.0 kohm at one tail unit, 0.2 V
 xtermdrop VTERM termsink VSS rppd w=1u l=38.2u                    ; 10 kohm, holds the sink's V_CE near 1.2 V
 xtermsink termsink VB termsinkemitter VSS npn13G2 Nx=1            ; tail unit, 100 uA
