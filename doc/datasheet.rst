@@ -85,13 +85,16 @@ Operating conditions
      - the tail and anode currents scale with it
    * - Data swing at the pins
      - 300 mV differential
-     - 600 mV open-circuit through 50 ohm, 15 ps edges
+     - 600 mV open-circuit through 50 ohm, 15 ps edges from 0 to 100% (linear)
    * - Anode compliance
      - 1.635 to 2.18 V
      - the VCSEL's voltage from 1.35 mA to the highest BIAS code
    * - Code pins
      - static
      - change BIAS only while the link is idle (see below)
+
+With 15 ps data edges taken from 20 to 80%, the untrimmed crossing leaves its 45 to 55% window at
+slow_hot over mismatch.
 
 Codes
 -----
@@ -107,8 +110,8 @@ range and no figure is given for it. The low-state current is the high-state
 current less the modulation current.
 
 When a BIAS pin passes through its switching threshold, its gate line's pass switch and pull-up
-conduct together for a moment and disturb the PMOS reference, so the anode current dips by up to
-20% during the change (design notes, item 32). With static pins this has no effect.
+conduct together for a moment and disturb the PMOS reference, so the anode current dips during
+the change (design notes, item 32). With static pins this has no effect.
 
 Production trim
 ---------------
@@ -140,6 +143,7 @@ Every figure below was taken in the same fixture (``benches/fixture.sp``).
        2.11 V at 7.5 mA at every temperature.
    * - Data, eye and AC benches
      - two sources, each through 50 ohm and 100 nF, PRBS7 from x^7 + x^6 + 1 with 15 ps edges
+       from 0 to 100% (linear)
    * - Data, trim and DC benches
      - 1.5 mA forced into one pin and out of the other, 150 mV at the pins
    * - Reference
@@ -227,6 +231,11 @@ The table is generated from the figures of a whole sign-off run. Min and max are
 corner and mismatch sample that the row names, with the place that gave them, and typ is the
 typ corner without mismatch. The margin is the distance from the worst figure to the row's
 nearer limit, in the row's unit and as a share of that limit, and is negative outside it.
+
+The eye's one and zero levels are the means over the central 20% of the next-to-last bit of each
+run of five or more equal bits, so the vertical opening and the crossing are shares of the settled
+modulation. On a sampling oscilloscope's levels, the means over the centre 20% of every bit, the
+untrimmed crossing reads higher and leaves the 45 to 55% window at the slow corners.
 
 Note that the two generated tables below are still those of run R12 on the earlier circuit,
 because neither run of the present circuit finished whole in time: R16 left one crossing sample

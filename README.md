@@ -55,6 +55,11 @@ maximum, and its margin to the nearest limit.
 | 32 Gb/s vertical eye opening, worst | 52.5% (slow_hot) | extracted core | R16 | at least 40% (stretch) |
 | Dummy against anode, worst | 0.196 V (slow_cold) | extracted core | R16 | at most 0.1 V (out of reach) |
 
+The eye's one and zero levels are the means over the central 20% of the next-to-last bit of each
+run of five or more equal bits, so the vertical opening and the crossing are shares of the settled
+modulation. On a sampling oscilloscope's levels, the means over the centre 20% of every bit, the
+untrimmed crossing reads higher and leaves the 45 to 55% window at the slow corners.
+
 The trim is done once at 3.3 V and 27 C, with the corner's process models and the sample's
 mismatch, and the codes are then held at the corner's supply and temperature. The dummy tracking
 row stays open after three recorded attempts (`doc/design_notes.rst`, items 28 and 53), and it
