@@ -9,8 +9,9 @@ BIAS_BITS = 4
 NOMINAL_MOD = 15
 NOMINAL_BIAS = 8
 
-# Targets that centre the drift after a trim at 27 C over supply and temperature, -1.7 to +1.0% in
-# modulation and 0 to +0.09 mA in the low state, inside the 6.0 mA and 1.5 mA windows
+# Targets that centre the earlier circuit's drift at the sign-off corners after a trim at 27 C,
+# -1.7 to +1.0% in modulation and 0 to +0.09 mA in the low state, inside the 6.0 mA and 1.5 mA
+# windows. At the low supply and 0 C the present circuit's low state falls.
 TARGET_MODULATION_MA = 6.02
 TARGET_LOW_MA = 1.455
 INPUT_MV = 150.0

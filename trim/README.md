@@ -2,7 +2,7 @@
 
 The trim sets the modulation code MOD and the bias code BIAS of one driver, as a production tester would. The data input is held static and the DC VCSEL current is measured in both data states. MOD is searched on the difference of the two states, with a target of 6.02 mA. BIAS is then searched on the low-state current at the trimmed MOD, with a target of 1.455 mA. A part is trimmed once, at 3.3 V and 27 C, and keeps its codes at every supply and temperature.
 
-The targets are not the specification's 6.0 and 1.5 mA. Over supply and temperature the trimmed currents drift by -1.7 to +1.0% in modulation and by 0 to +0.09 mA in the low state, and the targets put the middle of each drift on 6.0 and 1.5 mA.
+The targets are not the specification's 6.0 and 1.5 mA. At the sign-off corners the earlier circuit's trimmed currents drifted over supply and temperature by -1.7 to +1.0% in modulation and by 0 to +0.09 mA in the low state, and the targets put the middle of each drift on 6.0 and 1.5 mA. At the low supply and 0 C the present circuit's low state falls.
 
 ## Search
 
